@@ -1,0 +1,60 @@
+# TIMESAR build
+
+PYTHON ?= python3
+RTL := rtl/timesar_ctrl.sv rtl/timesar_cosim.sv
+COSIM := build/cosim/timesar_cosim.so
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+LIBERTY_TYP := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+NETLIST := build/synth/timesar_ctrl.v
+ACTIVITY := build/synth/active.vcd build/synth/powerdown.vcd
+
+.PHONY: all cosim synth lint test conv signoff clean
+
+all: cosim synth
+
+# Controller for d_cosim
+# vlnggen names its library after the first .v argument, so the result is renamed.
+cosim: $(COSIM)
+
+$(COSIM): $(RTL)
+	rm -rf build/cosim && mkdir -p build/cosim
+	cd build/cosim && ngspice -b vlnggen -- -Wall --top-module timesar_cosim \
+	  $(abspath rtl/timesar_cosim.sv) $(abspath rtl/timesar_ctrl.sv) > vlnggen.log 2>&1 \
+	  || (cat vlnggen.log; exit 1)
+	mv build/cosim/.so $@
+	@echo "built $@"
+
+# Controller netlist and its activity for OpenSTA power
+synth: $(NETLIST) $(ACTIVITY)
+
+$(NETLIST): rtl/timesar_ctrl.sv flow/synth.tcl
+	mkdir -p build/synth
+	LIBERTY=$(LIBERTY_TYP) NETLIST=$@ yosys -q -l build/synth/synth.log -c flow/synth.tcl
+	@grep -A3 "Chip area" build/synth/synth.log | head -2
+
+build/synth/activity.vvp: $(NETLIST) flow/activity_tb.sv
+	iverilog -g2012 -o $@ flow/activity_tb.sv $(NETLIST) \
+	  $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v 2> build/synth/iverilog.log
+
+build/synth/active.vcd: build/synth/activity.vvp
+	vvp -n $< +vcd=$@
+
+build/synth/powerdown.vcd: build/synth/activity.vvp
+	vvp -n $< +vcd=$@ +powerdown
+
+lint:
+	verilator --lint-only -Wall --top-module timesar_cosim $(RTL)
+
+# Measurement tests
+test:
+	$(PYTHON) -m pytest -q tests
+
+# Typical conversion of a short sine
+conv: $(COSIM)
+	signoff sim signoff/timesar.toml conv --corner tt --samples 0
+
+signoff: $(COSIM)
+	signoff run signoff/timesar.toml
+
+clean:
+	rm -rf build

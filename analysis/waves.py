@@ -1,0 +1,58 @@
+# Waveform tables written by ngspice wrdata
+
+import numpy as np
+
+
+class WaveError(ValueError):
+    pass
+
+
+def read_table(path):
+    """Read a wrdata table written with wr_singlescale and wr_vecnames; returns name -> array."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            data = np.loadtxt(handle, ndmin=2)
+    except OSError as error:
+        raise WaveError(f"cannot read {path}: {error}") from None
+    except ValueError as error:
+        raise WaveError(f"{path} holds a row that is not numbers: {error}") from None
+    if not header or len(header) != data.shape[1]:
+        raise WaveError(f"{path}: {len(header)} names for {data.shape[1]} columns")
+    if data.shape[0] < 2:
+        raise WaveError(f"{path} holds fewer than two rows")
+    table = {name.lower(): data[:, column] for column, name in enumerate(header)}
+    if np.any(np.diff(table[header[0].lower()]) <= 0):
+        raise WaveError(f"{path}: time does not increase")
+    return table
+
+
+def crossings(time, value, level, edge):
+    """Times at which value crosses level, rising (edge = +1) or falling (edge = -1)."""
+    if edge not in (1, -1):
+        raise WaveError("edge must be +1 or -1")
+    above = value > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    index = index[above[index + 1] == (edge > 0)]
+    fraction = (level - value[index]) / (value[index + 1] - value[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def at(time, value, instants):
+    """Value interpolated at the given instants."""
+    instants = np.asarray(instants, dtype=float)
+    if instants.size and (instants.min() < time[0] or instants.max() > time[-1]):
+        raise WaveError("an instant lies outside the waveform")
+    return np.interp(instants, time, value)
+
+
+def window_extremes(time, value, starts, length):
+    """Smallest and largest value inside every window [start, start + length]."""
+    lows, highs = [], []
+    for start in starts:
+        inside = (time >= start) & (time <= start + length)
+        if not inside.any():
+            raise WaveError(f"no samples in the window at {start:.6g} s")
+        lows.append(value[inside].min())
+        highs.append(value[inside].max())
+    return np.array(lows), np.array(highs)

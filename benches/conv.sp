@@ -1,0 +1,55 @@
+TIMESAR conversion of DC points, a slow sine and a fine ramp
+
+* Supplies and reference
+Vdd VDDS 0 {vdd}
+Rdd VDDS VDD 1
+Vrefp REFPS 0 {vref}
+Rrefp REFPS REFP 10
+Vrefn REFN 0 0
+
+* Stimulus schedule
+* Conversion k starts at tzero + k us. Six DC points of six conversions each
+* (two to settle, four recorded), then 32 samples of a 0.9 FS sine at fs/32,
+* then a ramp of 0.5 LSB a conversion through zero. FS is the nominal 0.92 V.
+.param fs=0.92 lsb={fs/512} tzero=2.635u tc=1u
+.param tdc={tzero-0.4u}
+.param tsine={tzero+35.6u} tramp={tzero+67.6u}
+.param fsine={1/(32*tc)}
+Vdc DC 0 pwl(0 {-0.95*fs}
++ {tdc+6*tc} {-0.95*fs} {tdc+6*tc+10n} {0.95*fs}
++ {tdc+12*tc} {0.95*fs} {tdc+12*tc+10n} {-0.57*fs}
++ {tdc+18*tc} {-0.57*fs} {tdc+18*tc+10n} {0.57*fs}
++ {tdc+24*tc} {0.57*fs} {tdc+24*tc+10n} {-0.19*fs}
++ {tdc+30*tc} {-0.19*fs} {tdc+30*tc+10n} {0.19*fs}
++ {tsine} {0.19*fs} {tsine+10n} 0)
+Bsig SIG 0 V = {v(DC)
++ + (time >= tsine && time < tramp ? 0.9*fs*sin(2*pi*fsine*(time - tsine + 0.4u)) : 0)
++ + (time >= tramp ? -16*lsb + 0.5*lsb*floor((time - tramp)/tc + 1) : 0)}
+
+* Inputs through 100 ohm at 0.5 V common mode
+Binp INPS 0 V = {0.5 + 0.5*v(SIG)}
+Binn INNS 0 V = {0.5 - 0.5*v(SIG)}
+Rinp INPS INP 100
+Rinn INNS INN 100
+
+* Clock, reset and power-down
+Vclk CLK 0 pulse(0 {vdd} 10n 1n 1n 30.25n 62.5n)
+Vrst RSTN 0 pwl(0 0 40n 0 41n {vdd})
+Vpd PD 0 0
+
+* Controller and macro
+.include $ROOT/benches/controller.inc
+
+.options method=gear reltol=1e-4
+.tran 2n 135.7u
+
+.control
+set num_threads=1
+save v(SIG) v(PHI1) v(VCM) v(xadc.xp) v(xadc.xn) v(xadc.yp) v(xadc.yn)
+run
+eprint dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 dvalid > codes.txt
+set wr_singlescale
+set wr_vecnames
+wrdata wave.txt v(SIG) v(PHI1) v(VCM) v(xadc.xp) v(xadc.xn) v(xadc.yp) v(xadc.yn)
+.endc
+.end

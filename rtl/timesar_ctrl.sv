@@ -1,0 +1,175 @@
+// TIMESAR conversion controller
+
+module timesar_ctrl (
+    input  logic        CLK,
+    input  logic        RST_N,
+    input  logic        PD,
+    input  logic        OUTP,
+    input  logic        OUTN,
+    output logic        PHI1,
+    output logic        PHI2,
+    output logic        PHI2BOOST,
+    output logic        CLKC,
+    output logic [9:0]  D,
+    output logic        D9SLOW,
+    output logic        CMPD,
+    output logic [10:0] DOUT,
+    output logic        DVALID
+);
+
+  localparam int WAKE_CYCLES = 40;
+  localparam int WAKE_TRACK_START = 16;
+
+  // Gate the clock and reset on power-down
+  // Nothing is clocked while PD is high, so power-down draws only leakage.
+  logic clk_gated;
+  logic rst_n_pd;
+
+  assign clk_gated = CLK & ~PD;
+  assign rst_n_pd = RST_N & ~PD;
+
+  // Synchronise the release
+  logic awake_meta;
+  logic awake;
+
+  always_ff @(posedge clk_gated or negedge rst_n_pd) begin
+    if (!rst_n_pd) begin
+      awake_meta <= 1'b0;
+      awake <= 1'b0;
+    end else begin
+      awake_meta <= 1'b1;
+      awake <= awake_meta;
+    end
+  end
+
+  // Sequence state
+  logic       running;
+  logic [5:0] wake_count;
+  logic [3:0] cycle;
+  logic [9:0] bits;
+  logic [9:0] trial;
+  logic       compensation;
+  logic [8:0] lsb_code;
+  logic       compare_enable;
+
+  logic decision;
+  assign decision = OUTP & ~OUTN;
+
+  // Compute the output word
+  // DOUT = Dsar + 512 * (1 - c) - L[n-1], with bit 0 decided in this edge.
+  logic [9:0]  final_bits;
+  logic [10:0] result;
+
+  assign final_bits = {bits[9:1], decision};
+  assign result = {1'b0, final_bits} - 11'd512
+                + (compensation ? 11'd0 : 11'd512)
+                - {2'b00, lsb_code};
+
+  always_ff @(posedge clk_gated or negedge rst_n_pd) begin
+    if (!rst_n_pd) begin
+      running <= 1'b0;
+      wake_count <= '0;
+      cycle <= '0;
+      bits <= 10'b10_0000_0000;
+      trial <= '0;
+      compensation <= 1'b0;
+      lsb_code <= '0;
+      compare_enable <= 1'b0;
+      PHI1 <= 1'b0;
+      PHI2 <= 1'b0;
+      PHI2BOOST <= 1'b0;
+      CMPD <= 1'b1;
+      DOUT <= '0;
+      DVALID <= 1'b0;
+    end else if (!awake) begin
+      CMPD <= 1'b1;
+    end else if (!running) begin
+
+      // Wait for the buffer, then track ahead of the first conversion
+      CMPD <= 1'b0;
+      wake_count <= wake_count + 6'd1;
+      PHI1 <= (wake_count >= 6'(WAKE_TRACK_START - 1));
+      PHI2 <= (wake_count >= 6'(WAKE_TRACK_START - 1));
+      PHI2BOOST <= (wake_count >= 6'(WAKE_TRACK_START));
+      if (wake_count == 6'(WAKE_CYCLES - 1)) begin
+        running <= 1'b1;
+        cycle <= 4'd0;
+        PHI2BOOST <= 1'b0;
+      end
+    end else begin
+      cycle <= cycle + 4'd1;
+      DVALID <= 1'b0;
+      compare_enable <= 1'b0;
+
+      case (cycle)
+
+        // Track
+        4'd0: begin
+          PHI2BOOST <= 1'b1;
+        end
+        4'd1: begin
+        end
+
+        // Sample and pre-compare
+        4'd2: begin
+          PHI1 <= 1'b0;
+          compare_enable <= 1'b1;
+        end
+
+        // Set the compensation step through the slow leg
+        4'd3: begin
+          compensation <= ~decision;
+          bits[9] <= ~decision;
+        end
+
+        // Float X
+        4'd4: begin
+          PHI2 <= 1'b0;
+          PHI2BOOST <= 1'b0;
+        end
+
+        // Return to the reset state
+        4'd5: begin
+          bits <= 10'b10_0000_0000;
+          trial <= 10'b10_0000_0000;
+          compare_enable <= 1'b1;
+        end
+
+        // Resolve the last bit and restart tracking
+        4'd15: begin
+          bits[0] <= decision;
+          lsb_code <= final_bits[8:0];
+          DOUT <= result;
+          DVALID <= 1'b1;
+          PHI1 <= 1'b1;
+          PHI2 <= 1'b1;
+        end
+
+        // Search
+        default: begin
+          bits <= (decision ? bits : bits & ~trial) | (trial >> 1);
+          trial <= trial >> 1;
+          compare_enable <= 1'b1;
+        end
+      endcase
+    end
+  end
+
+  assign D = bits;
+
+  // Select bit 9's slow leg from mid-cycle 3 to mid-cycle 4
+  // Falling-edge timing keeps both D9SLOW edges half a cycle away from bit 9's
+  // move, and gives the strong leg half a cycle to settle before X floats.
+  always_ff @(negedge clk_gated or negedge rst_n_pd) begin
+    if (!rst_n_pd) begin
+      D9SLOW <= 1'b0;
+    end else begin
+      D9SLOW <= running && (cycle == 4'd3);
+    end
+  end
+
+  // Gate the comparator clock
+  // CLKC rises at the falling edge of CLK and falls at the capturing rising edge.
+  assign CLKC = compare_enable & ~clk_gated;
+
+endmodule
