@@ -1,6 +1,7 @@
 # TIMESAR build
 
-PYTHON ?= python3
+VENV := build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 RTL := rtl/timesar_ctrl.sv rtl/timesar_cosim.sv
 COSIM := build/cosim/timesar_cosim.so
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
@@ -8,9 +9,17 @@ LIBERTY_TYP := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 NETLIST := build/synth/timesar_ctrl.v
 ACTIVITY := build/synth/active.vcd build/synth/powerdown.vcd
 
-.PHONY: all cosim synth lint test conv signoff clean
+.PHONY: all venv cosim synth lint test conv check signoff clean
 
-all: cosim synth
+all: venv cosim synth
+
+# Python for the measurements and the model
+venv: $(VENV)/done
+
+$(VENV)/done:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check numpy scipy pytest
+	touch $@
 
 # Controller for d_cosim
 # vlnggen names its library after the first .v argument, so the result is renamed.
@@ -46,15 +55,20 @@ lint:
 	verilator --lint-only -Wall --top-module timesar_cosim $(RTL)
 
 # Measurement tests
-test:
-	$(PYTHON) -m pytest -q tests
+test: venv
+	python -m pytest -q tests
 
-# Typical conversion of a short sine
-conv: $(COSIM)
+# Typical conversion of DC points, a short sine and a ramp, with every code
+conv: all
 	signoff sim signoff/timesar.toml conv --corner tt --samples 0
+	python -m analysis.conv_post --codes build/signoff/timesar.sim.conv/spec/conv/tt
 
-signoff: $(COSIM)
-	signoff run signoff/timesar.toml
+# Everything that CI runs
+check: all test signoff
+
+signoff: all
+	signoff run signoff/timesar.toml; status=$$?; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf build

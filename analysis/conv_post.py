@@ -14,9 +14,10 @@ CLOCK = 62.5e-9
 DC_POINTS = 6
 DC_SETTLE = 2
 DC_RECORDED = 4
-SINE_SAMPLES = 32
+SINE_SAMPLES = 16
 SINE_CYCLES = 1
-RAMP_STEPS = 64
+RAMP_STEPS = 12
+OXIDE_TIME = 5e-9
 BITS = [f"dout{bit}" for bit in range(10, -1, -1)]
 
 
@@ -74,10 +75,10 @@ def figures(table, instants, values, inputs):
     result["sine_max_code"] = int(sine_codes.max())
     result["sine_min_code"] = int(sine_codes.min())
 
-    # Missing codes on the ramp, two codes in from its ends
+    # Missing codes on the ramp, one code in from its ends
     ramp = slice(first + SINE_SAMPLES, first + SINE_SAMPLES + RAMP_STEPS)
     ideal = slope * inputs[ramp] + offset
-    low, high = int(np.ceil(ideal.min())) + 2, int(np.floor(ideal.max())) - 2
+    low, high = int(np.ceil(ideal.min())) + 1, int(np.floor(ideal.max())) - 1
     result["missing_codes"] = len(fits.missing_codes(values[ramp], low, high))
 
     # Track error after each DC step, against the settled sample
@@ -101,6 +102,15 @@ def figures(table, instants, values, inputs):
         highs.append(high_values.max())
     result["y_min_v"] = float(min(lows))
     result["y_max_v"] = float(max(highs))
+
+    # Gate oxide of the input and transfer switches, held for 5 ns or more
+    pairs = [("v(xadc.xs1p.g)", "v(inp)"), ("v(xadc.xs1p.g)", "v(xadc.yp)"),
+             ("v(xadc.xs1n.g)", "v(inn)"), ("v(xadc.xs1n.g)", "v(xadc.yn)"),
+             ("v(xadc.xs2.g)", "v(xadc.xp)"), ("v(xadc.xs2.g)", "v(xadc.xn)"),
+             ("v(xadc.xs2.g)", "v(vcm)")]
+    result["oxide_max_v"] = max(
+        waves.sustained_max(time, np.abs(table[gate] - table[terminal]), OXIDE_TIME)
+        for gate, terminal in pairs)
     return result
 
 

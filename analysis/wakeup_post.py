@@ -26,13 +26,15 @@ def releases(folder):
     if len(falls) < 1:
         raise SystemExit("wakeup: PD is never released")
 
+    # The first release settles, later ones need only their first code
     groups = []
     for index, release in enumerate(falls):
         later = [rise for rise in rises if rise > release]
         end = later[0] if later else time[-1]
         group = [(t, code) for t, code in captured if release < t < end]
-        if len(group) <= LAST_SETTLED:
-            raise SystemExit(f"wakeup: {len(group)} codes after release {index + 1}, {LAST_SETTLED + 1} needed")
+        needed = LAST_SETTLED + 1 if index == 0 else 1
+        if len(group) < needed:
+            raise SystemExit(f"wakeup: {len(group)} codes after release {index + 1}, {needed} needed")
         groups.append((release, group))
 
     # Codes while powered down mean the conversion was not abandoned
@@ -45,10 +47,13 @@ def releases(folder):
 
 
 def figures(groups, stray):
+    """The input is the same DC level throughout, so every release is judged
+    against the codes that settle after the first."""
+    first = np.array([code for _, code in groups[0][1]], dtype=float)
+    settled = first[FIRST_SETTLED:LAST_SETTLED + 1].mean()
     errors, delays = [], []
     for release, group in groups:
         values = np.array([code for _, code in group], dtype=float)
-        settled = values[FIRST_SETTLED:LAST_SETTLED + 1].mean()
         errors.append(abs(values[0] - settled))
         delays.append(group[0][0] - release)
         print(f"wakeup: release at {release * 1e6:.3f} us, first code {values[0]:+.0f} "

@@ -56,3 +56,18 @@ def window_extremes(time, value, starts, length):
         lows.append(value[inside].min())
         highs.append(value[inside].max())
     return np.array(lows), np.array(highs)
+
+
+def sustained_max(time, value, duration, step=0.1e-9):
+    """Largest level that value holds or exceeds for at least duration."""
+    if duration <= 0 or step <= 0 or duration < step:
+        raise WaveError("duration and step must be positive, duration at least one step")
+    if time[-1] - time[0] < duration:
+        raise WaveError("the waveform is shorter than the duration")
+    grid = np.arange(time[0], time[-1], step)
+    sampled = np.interp(grid, time, value)
+    width = int(round(duration / step)) + 1
+    held = sampled[: len(sampled) - width + 1].copy()
+    for shift in range(1, width):
+        np.minimum(held, sampled[shift: len(sampled) - width + 1 + shift], out=held)
+    return float(held.max())

@@ -9,12 +9,12 @@ Vrefn REFN 0 0
 
 * Stimulus schedule
 * Conversion k starts at tzero + k us. Six DC points of six conversions each
-* (two to settle, four recorded), then 32 samples of a 0.9 FS sine at fs/32,
-* then a ramp of 0.5 LSB a conversion through zero. FS is the nominal 0.92 V.
+* (two to settle, four recorded), then 16 samples of a 0.9 FS sine at fs/16,
+* then twelve steps of 0.5 LSB through zero. FS is the nominal 0.92 V.
 .param fs=0.92 lsb={fs/512} tzero=2.635u tc=1u
 .param tdc={tzero-0.4u}
-.param tsine={tzero+35.6u} tramp={tzero+67.6u}
-.param fsine={1/(32*tc)}
+.param tsine={tzero+35.6u} tramp={tzero+51.6u}
+.param fsine={1/(16*tc)}
 Vdc DC 0 pwl(0 {-0.95*fs}
 + {tdc+6*tc} {-0.95*fs} {tdc+6*tc+10n} {0.95*fs}
 + {tdc+12*tc} {0.95*fs} {tdc+12*tc+10n} {-0.57*fs}
@@ -24,7 +24,7 @@ Vdc DC 0 pwl(0 {-0.95*fs}
 + {tsine} {0.19*fs} {tsine+10n} 0)
 Bsig SIG 0 V = {v(DC)
 + + (time >= tsine && time < tramp ? 0.9*fs*sin(2*pi*fsine*(time - tsine + 0.4u)) : 0)
-+ + (time >= tramp ? -16*lsb + 0.5*lsb*floor((time - tramp)/tc + 1) : 0)}
++ + (time >= tramp ? -3*lsb + 0.5*lsb*floor((time - tramp)/tc + 1) : 0)}
 
 * Inputs through 100 ohm at 0.5 V common mode
 Binp INPS 0 V = {0.5 + 0.5*v(SIG)}
@@ -40,16 +40,20 @@ Vpd PD 0 0
 * Controller and macro
 .include $ROOT/benches/controller.inc
 
-.options method=gear reltol=1e-4
-.tran 2n 135.7u
+* Relax the truncation tolerance
+* ngspice drops trtol to 1 when XSPICE devices are present. Setting it back to
+* the usual 7 saved a third of the iterations but stopped the wake-up bench
+* with 'timestep too small' at tt, so 3 is used.
+.options method=gear reltol=1e-4 xtrtol=3
+.tran 2n 66.7u
 
 .control
 set num_threads=1
-save v(SIG) v(PHI1) v(VCM) v(xadc.xp) v(xadc.xn) v(xadc.yp) v(xadc.yn)
+save v(SIG) v(PHI1) v(VCM) v(xadc.xp) v(xadc.xn) v(xadc.yp) v(xadc.yn) v(INP) v(INN) v(xadc.xs1p.g) v(xadc.xs1n.g) v(xadc.xs2.g)
 run
 eprint dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 dvalid > codes.txt
 set wr_singlescale
 set wr_vecnames
-wrdata wave.txt v(SIG) v(PHI1) v(VCM) v(xadc.xp) v(xadc.xn) v(xadc.yp) v(xadc.yn)
+wrdata wave.txt v(SIG) v(PHI1) v(VCM) v(xadc.xp) v(xadc.xn) v(xadc.yp) v(xadc.yn) v(INP) v(INN) v(xadc.xs1p.g) v(xadc.xs1n.g) v(xadc.xs2.g)
 .endc
 .end

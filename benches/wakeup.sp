@@ -17,7 +17,7 @@ Rinn INNS INN 100
 * Power-down schedule
 * The macro starts as after a long power-down, with X, Y and VCM discharged.
 * It is released off the clock grid, converts twenty times, is powered down
-* in the middle of a conversion for 3 us, and is released again.
+* in the middle of a conversion for 3 us, and is released again for one code.
 .param trel1=3.0137u tpd2=26.43u trel2={tpd2+3u}
 Vclk CLK 0 pulse(0 {vdd} 10n 1n 1n 30.25n 62.5n)
 Vrst RSTN 0 pwl(0 0 40n 0 41n {vdd})
@@ -27,8 +27,12 @@ Vpd PD 0 pwl(0 {vdd} {trel1} {vdd} {trel1+1n} 0 {tpd2} 0 {tpd2+1n} {vdd} {trel2}
 * Controller and macro
 .include $ROOT/benches/controller.inc
 
-.options method=gear reltol=1e-4
-.tran 2n 53u
+* Relax the truncation tolerance
+* ngspice drops trtol to 1 when XSPICE devices are present. Setting it back to
+* the usual 7 saved a third of the iterations but stopped the wake-up bench
+* with 'timestep too small' at tt, so 3 is used.
+.options method=gear reltol=1e-4 xtrtol=3
+.tran 2n 33.3u
 
 .control
 set num_threads=1

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from analysis.waves import WaveError, at, crossings, read_table, window_extremes
+from analysis.waves import WaveError, at, crossings, read_table, sustained_max, window_extremes
 
 CASES = Path(__file__).parent / "cases"
 
@@ -39,3 +39,18 @@ def test_garbled_table_fails():
 def test_missing_table_fails(tmp_path):
     with pytest.raises(WaveError, match="cannot read"):
         read_table(tmp_path / "absent.txt")
+
+
+def test_sustained_max_ignores_short_spikes():
+    time = np.array([0, 10e-9, 10.1e-9, 12e-9, 12.1e-9, 30e-9, 30.1e-9, 40e-9])
+    value = np.array([1.0, 1.0, 1.5, 1.5, 1.2, 1.2, 1.0, 1.0])
+    held = sustained_max(time, value, 5e-9)
+    print("held", held)
+    assert held == pytest.approx(1.2, abs=1e-6)
+    assert sustained_max(time, value, 1e-9) == pytest.approx(1.5, abs=1e-6)
+    assert sustained_max(time[-1] - time[::-1], value[::-1], 5e-9) == pytest.approx(1.2, abs=1e-6)
+
+
+def test_sustained_max_refuses_a_short_wave():
+    with pytest.raises(WaveError):
+        sustained_max(np.array([0.0, 1e-9]), np.array([0.0, 1.0]), 5e-9)

@@ -1,0 +1,103 @@
+TIMESAR comparator offset with its flying-capacitor and DAC load
+
+* Supplies and reference
+Vdd VDD 0 {vdd}
+Vrefp REFPS 0 {vref}
+Rrefp REFPS REFP 10
+Vrefn REFN 0 0
+Vvcm VCMS 0 0.6
+Rvcm VCMS VCM 1k
+
+* Differential input about 0.5 V through 100 ohm
+* Vtrim carries the bisected trip point, Vstep the late step for the input capacitance.
+Vinp INPS 0 0.5
+Vtrim INPT INPS 0
+Vstep INPQ INPT pwl(0 0 80n 0 80.2n 0)
+Vinn INNS 0 0.5
+Rinp INPQ INP 100
+Rinn INNS INN 100
+
+* Switch phases: track through S1 with X held, one decision at 62.5 ns
+Vphi1 PHI1 0 pwl(0 0 2n 0 3n {vdd})
+Vphi2 PHI2 0 pwl(0 0 2n 0 3n {vdd})
+Vboost BOOST 0 pwl(0 0 10n 0 11n {vdd})
+Vclkc CLKC 0 pwl(0 0 62n 0 63n {vdd})
+
+* Blocks
+XS1P INP YP PHI1 VDD 0 bootstrap
+XS1N INN YN PHI1 VDD 0 bootstrap
+XS2 XP XN VCM PHI2 BOOST VDD 0 transfer
+XCAP XP XN YP YN BP9 BP8 BP7 BP6 BP5 BP4 BP3 BP2 BP1 BN9 BN8 BN7 BN6 BN5 BN4 BN3 BN2 BN1 B0P DN 0 cap_array
+Vcin YP CMPP 0
+XCMP CMPP YN CLKC OUTP OUTN VDD 0 comparator
+CwOUTP OUTP 0 10f
+CwOUTN OUTN 0 10f
+CwYP YP 0 5f
+CwYN YN 0 5f
+
+* Bottom plates held in the reset state
+* 1.5 kohm stands for the static plate drivers.
+RBP9 BP9 REFN 1.5k
+RBP8 BP8 REFP 1.5k
+RBP7 BP7 REFP 1.5k
+RBP6 BP6 REFP 1.5k
+RBP5 BP5 REFP 1.5k
+RBP4 BP4 REFP 1.5k
+RBP3 BP3 REFP 1.5k
+RBP2 BP2 REFP 1.5k
+RBP1 BP1 REFP 1.5k
+RB0P B0P REFP 1.5k
+RBN9 BN9 REFP 1.5k
+RBN8 BN8 REFN 1.5k
+RBN7 BN7 REFN 1.5k
+RBN6 BN6 REFN 1.5k
+RBN5 BN5 REFN 1.5k
+RBN4 BN4 REFN 1.5k
+RBN3 BN3 REFN 1.5k
+RBN2 BN2 REFN 1.5k
+RBN1 BN1 REFN 1.5k
+RDN DN REFN 1.5k
+
+.nodeset v(OUTP)=0 v(OUTN)={vdd}
+.options method=gear reltol=1e-4
+
+.control
+set num_threads=1
+save v(OUTP) v(VDD) v(CMPP) i(Vcin)
+
+* Bisect the trip point, one decision a run
+* The step is capped at 0.1 ns, because coarser steps move the kit's trip point.
+echo "offset: bisecting the trip point from -16 to +16 mV"
+set low = -16
+set high = 16
+repeat 10
+  let middle = 0.5*($low + $high)
+  let trim = 1e-3*middle
+  alter vtrim dc = $&trim
+  tran 0.1n 95n 0 0.1n
+  let last = length(time) - 1
+  let up = v(OUTP)[last] gt 0.5*v(VDD)[last]
+  if up
+    set high = "$&middle"
+  else
+    set low = "$&middle"
+  end
+  echo "offset: $&middle mV gives $&up"
+end
+let trip = 0.5*($low + $high)
+set trip = "$&trip"
+
+* Measure input capacitance from a 10 mV step late in evaluate
+let trim = 1e-3*$trip
+alter vtrim dc = $&trim
+alter @vstep[pwl] = [ 0 0 85n 0 85.2n 10m ]
+tran 0.1n 95n 0 0.1n
+meas tran charge integ i(Vcin) from=84.9n to=94.9n
+meas tran before find v(CMPP) at=84.9n
+meas tran after find v(CMPP) at=94.9n
+let cin_ff = 1e15*charge/(after - before)
+let vos_mv = $trip
+
+print vos_mv cin_ff
+.endc
+.end

@@ -1,0 +1,96 @@
+# TIMESAR
+
+TIMESAR is a differential 10-bit, 1 MS/s successive-approximation ADC hard
+macro for IHP SG13G2. It digitises the diagnostic channels of an optical
+transceiver (laser bias, received optical power and die temperature) between
+long power-down intervals. The mismatch of every DAC bit is shaped to high
+frequency, so a decimation filter at an oversampling ratio of 16 (a 31.25 kHz
+band) sees far less of it. Shaping costs half of the input range, and a
+pre-comparison of the charge sampled on a flying capacitor gives that half
+back by choosing an MSB compensation step before the search starts.
+
+```
+            PHI1                    PHI2, PHI2BOOST
+ INP --[bootstrap]--+-- YP --[comparator]-- OUTP/OUTN --> controller
+                    |           |
+                   CsP          |                  controller --> D[9:0], D9SLOW, PHI1, PHI2,
+                    |           |                                 PHI2BOOST, CLKC, CMPD, DOUT, DVALID
+                    XP --[transfer]-- VCM <--[cm_buffer: rhigh divider + FVF]-- REFP/REFN
+                    |
+               DAC caps (bits 9..1, bit 0) --[dac_driver]-- REFP / REFN
+ (mirror image for INN, YN, CsN, XN; the n-side bit 0 capacitor is a fixed dummy)
+```
+
+## Getting started
+
+```
+make conv     # build the controller, run a typical conversion of DC points and a short sine, print every code
+make check    # everything that CI runs: measurement tests and the whole sign-off
+```
+
+You need ngspice 45, Verilator, Yosys with read_slang, Icarus Verilog,
+OpenSTA (`sta`), Python 3 with venv, the IHP SG13G2 PDK under `$PDK_ROOT`,
+and `signoff`, the project's sign-off tool. `make` creates `build/venv` with
+NumPy, SciPy and pytest. The last line of `signoff run` is its verdict, and
+only `SIGNOFF PASS` is signed off. Today the run ends `SIGNOFF OPEN`: every
+row that is not met and every part that is not built stands in
+`signoff/pending`, which CI prints.
+
+## Results
+
+RESULTS_TABLE
+
+## Ports
+
+| Port | Kind | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| REFP, REFN | analog in | reference, REFP - REFN = 1.0 V, REFN at VSS potential |
+| INP, INN | analog in | differential input, common mode 0.50 V, full scale about +-0.92 V differential |
+| VCM | analog out | common-mode level of the DAC top plates, for observation only |
+| CLK | logic in | 16 MHz |
+| RST_N | logic in | asynchronous reset, active low |
+| PD | logic in | power-down request, asynchronous, active high |
+| DOUT[10:0] | logic out | conversion result, two's complement, one LSB is FS/512 |
+| DVALID | logic out | high for one CLK cycle when DOUT is new |
+
+## Conversion
+
+A conversion takes 16 cycles of CLK. The inputs are tracked in cycles 0 to 2
+and sampled when PHI1 falls at the start of cycle 3. The comparator then
+decides the sign of the sample, bit 9 is moved to its compensation state
+through a slow leg in cycle 4, and the DAC top plates X are released at the
+start of cycle 5. Cycles 6 to 15 hold the ten decisions of the binary search.
+The word is registered at the start of the next conversion, with DVALID high
+for one cycle:
+
+    DOUT[n] = Dsar[n] + 512 * (1 - c[n]) - L[n-1]
+
+where Dsar is the search result, c the compensation state and L the code of
+bits 8 to 0 of the previous conversion, which the DAC still holds when X is
+released. The mismatch of bits 8 to 0 appears in DOUT as E[n] - E[n-1], a
+first-order high-pass shape.
+
+## Power-down and wake-up
+
+While PD is high the controller clock is gated, every analog block draws only
+leakage, and VCM is pulled to VSS. After PD falls, a two-flop synchroniser
+releases the controller, CMPD falls and the common-mode buffer starts. The
+controller waits 40 cycles with the stored LSB code cleared, and tracks the
+input with both switches closed during the last 24 of them, so that the DAC
+top plates are charged back to VCM before the first sample. The first DVALID
+comes about 58 cycles (3.6 us) after release. A conversion in progress when PD
+rises is abandoned and gives no DVALID.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| cells/ | one SPICE subcircuit a block, and the analog top level |
+| rtl/ | the controller and its d_cosim wrapper |
+| benches/ | ngspice testbenches |
+| analysis/ | code capture, fits and bench figures |
+| flow/ | controller synthesis and its activity for OpenSTA |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | design review findings and design failures |
+| tests/ | measurement tests and their cases |
