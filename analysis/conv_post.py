@@ -1,6 +1,5 @@
 # Conversion bench figures
 
-import argparse
 import os
 import sys
 
@@ -9,6 +8,7 @@ import numpy as np
 from analysis import codes as code_capture
 from analysis import fits
 from analysis import waves
+from analysis.report import bench_arguments, print_figures
 
 CLOCK = 62.5e-9
 DC_POINTS = 6
@@ -115,12 +115,10 @@ def figures(table, instants, values, inputs):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Figures of the conversion bench")
-    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--codes", action="store_true", help="list every code with its sampled input")
-    options = parser.parse_args(argv)
-    if not options.folder:
-        parser.error("give the run folder, or set SIGNOFF_DIR")
+    def codes_option(parser):
+        parser.add_argument("--codes", action="store_true", help="list every code with its sampled input")
+
+    options = bench_arguments("Figures of the conversion bench", argv, codes_option)
 
     print(f"conv: reading {options.folder}", file=sys.stderr)
     table, instants, values, inputs = conversions(options.folder)
@@ -128,8 +126,7 @@ def main(argv=None):
     if options.codes:
         for instant, code, value in zip(instants, values, inputs):
             print(f"{instant * 1e6:10.4f} us  input {value:+.5f} V  code {code:+5d}")
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(result)
 
 
 if __name__ == "__main__":

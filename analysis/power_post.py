@@ -1,12 +1,11 @@
 # Power bench figures
 
-import argparse
 import os
 import re
 import subprocess
 import sys
 
-from analysis.report import read_figures
+from analysis.report import bench_arguments, print_figures, read_figures
 
 STDCELL = os.path.join(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2", "libs.ref", "sg13g2_stdcell")
 LIBERTY = os.path.join(STDCELL, "lib", "sg13g2_stdcell_typ_1p20V_25C.lib")
@@ -37,11 +36,7 @@ def controller_power(vcd):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Figures of the power bench")
-    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
-    options = parser.parse_args(argv)
-    if not options.folder:
-        parser.error("give the run folder, or set SIGNOFF_DIR")
+    options = bench_arguments("Figures of the power bench", argv)
 
     analog = read_figures(os.path.join(options.folder, "analog.txt"),
                           ["analog_uw", "vdd_uw", "ref_uw", "pd_vdd_ua", "pd_ref_ua"])
@@ -63,8 +58,7 @@ def main(argv=None):
         "pd_reference_ua": analog["pd_ref_ua"],
         "pd_controller_ua": standby / supply * 1e6,
     }
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
 
 
 if __name__ == "__main__":

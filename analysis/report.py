@@ -1,5 +1,7 @@
 # Figure files written by ngspice decks
 
+import argparse
+import os
 import re
 
 
@@ -27,3 +29,20 @@ def read_figures(path, names):
     if missing:
         raise SystemExit(f"{path}: {', '.join(missing)} missing")
     return figures
+
+
+def bench_arguments(description, argv=None, extra=None):
+    """Parse a post script's command line; the run folder defaults to SIGNOFF_DIR."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
+    if extra:
+        extra(parser)
+    options = parser.parse_args(argv)
+    if not options.folder:
+        parser.error("give the run folder, or set SIGNOFF_DIR")
+    return options
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")

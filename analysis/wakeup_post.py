@@ -1,6 +1,5 @@
 # Wake-up bench figures
 
-import argparse
 import os
 import sys
 
@@ -9,6 +8,7 @@ import numpy as np
 from analysis import codes as code_capture
 from analysis import waves
 from analysis.conv_post import BITS
+from analysis.report import bench_arguments, print_figures
 
 FIRST_SETTLED = 12
 LAST_SETTLED = 19
@@ -62,13 +62,8 @@ def figures(groups, stray):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Figures of the wake-up bench")
-    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
-    options = parser.parse_args(argv)
-    if not options.folder:
-        parser.error("give the run folder, or set SIGNOFF_DIR")
-    for name, value in figures(*releases(options.folder)).items():
-        print(f"{name} = {value:.6g}")
+    options = bench_arguments("Figures of the wake-up bench", argv)
+    print_figures(figures(*releases(options.folder)))
 
 
 if __name__ == "__main__":

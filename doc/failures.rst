@@ -36,3 +36,73 @@ of eight (the p-plate driver is the bit's input inverter and the n plate
 follows the p plate), and the decks set xtrtol=7. Gear integration with
 reltol=1e-3 was tried and stopped with 'timestep too small' at 46.5 us, so
 reltol stays at 1e-4.
+
+The p-plate chain let X glitch by 0.4 V
+---------------------------------------
+
+To save transistors, the n plate of each bit was first driven from the p
+plate through one more inverter. The n plates then lagged by the p plate's
+whole edge, and X dipped to -0.25 V for a few nanoseconds whenever bit 9 and
+bit 8 moved together (conv bench, tt, x_min_v). Each n-plate driver now takes
+the bit's input through one small inverter, so both plates move within a gate
+delay of each other.
+
+Fast small bits pulled Y below VSS at the reset state
+-----------------------------------------------------
+
+In the conv bench at tt and ff_hot, one sine sample near +0.9 FS came out 3
+LSB low (sine_err_lsb 2.57 and 4.14). The search itself decided every bit
+right, but the residue after the return to the reset state was already
+wrong. There, bit 9 rises on the n side while the LSB code falls. The
+minimum-size drivers of bits 6 to 1 finished in 0.2 ns, bit 9's stacked
+driver needed 2 ns, and the floating X_n fell from 0.60 to 0.13 V and dragged
+BN9 to -0.38 V. Y_n, which sits 0.48 V below X_n at this input, reached
+-0.53 V, the off input switch conducted, and the sample lost 18 mV (a trial
+of the reset step alone with L = 511, tt). Every plate driver is now sized for
+the same time constant, about 1 ns at tt, with long channels on the small
+bits, and bit 9's strong legs were widened to match. The same trial then
+gave Y_n no lower than -0.11 V at tt, -0.09 V at ff_hot and +0.01 V at
+ss_cold, with 0.3 mV of error at tt.
+
+Relaxed truncation stopped the wake-up bench
+--------------------------------------------
+
+With xtrtol=7 the wake-up bench stopped at 24.2 us with 'timestep too small'
+at tt. With xtrtol=3 and with the default it completed, so the decks use 3.
+
+S2 leaks far more than the plan allows at ff_hot
+------------------------------------------------
+
+With X at -0.12 V, VCM at 0.60 V and ff_hot, the off transfer switch leaks
+51 nA (switches bench), against the plan's 0.3 nA (0.05 LSB a conversion).
+The lv NMOS leaks 29.5 nA/um with its source 0.12 V below its gate, and
+longer channels leak more in this kit, so no width that gives 1.5 kohm comes
+close. This is not fixed. It matters only while X is below VSS, which the
+search reaches near full-scale inputs, and it is listed in the open items.
+
+Block design failures
+---------------------
+
+The block designs met these on the way (schematic, block benches):
+
+- Comparator: the latch decided before the first stage, because the
+  drain-gated PMOS pull-ups were too weak against the latch tail; the pull-ups
+  were strengthened and the latch tail made weak.
+- Comparator: the latch repeated its previous decision, because the SR NAND
+  pair loaded the two latch nodes unequally; two inverters a side now isolate
+  them.
+- Comparator: the offset sigma was 5.1 mV, because the latch offset was
+  divided by a first-stage gain of only 5; the gain was raised to about 8 and
+  the latch NMOS grown to 2 um by 1 um, for 2.55 mV in the block bench.
+- Comparator: time steps of 0.2 ns and more moved the trip point by up to
+  2 mV, so the offset benches cap the step at 0.1 ns.
+- Common-mode buffer: an NMOS follower could not stay saturated at 0.6 V,
+  because the kit's lv NMOS has a Vgs of 0.23 V at 1 uA; the follower is a
+  PMOS with its bulk on its source.
+- Common-mode buffer: a PMOS 40 um wide in one finger gave less current than
+  one 4 um wide, so wide devices use fingers of 2 to 5 um.
+- Common-mode buffer: the NMOS mirror in weak inversion at L = 2 um had an
+  Early voltage near 1.3 V and skewed a cancelling current by 19 mV; the bias
+  is now taken from REFP and the divider tap set to 7/11.
+- Transfer switch: the per-side track error was 0.13 LSB at ss_cold with a
+  1.2 um S2 and a 200 fF boost capacitor; S2 is now 1.6 um with 300 fF.

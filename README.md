@@ -38,7 +38,48 @@ row that is not met and every part that is not built stands in
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic, simulated in ngspice with the
+kit's models by `signoff sim signoff/timesar.toml BENCH --corner CORNER`. No
+layout is extracted yet, so no figure is post-layout. The model is not built
+yet, so the model rows (SNDR, SFDR, comparator noise, agreement) have no
+figure.
+
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| Largest DC code error from the best-fit line, six points to 0.95 FS | 3 LSB | 0.87 | 0.58 | 0.73 | conv, whole macro |
+| Largest code error on a 16-sample 0.9 FS sine | 3 LSB | 0.41 | 0.33 | 0.56 | conv, whole macro |
+| The same two, 5 mismatch seeds at tt | 3 LSB | MC_CONV / MC_SINE | | | conv, whole macro |
+| Wake-up error, first code against codes 12 to 19 | 2 LSB | 0 | 0.63 | 0 | wakeup, whole macro |
+| Wake-up time, release to first code | 5 us | 3.58 | 3.58 | 3.58 | wakeup, whole macro |
+| Offset sigma, 20 seeds, with its loads | 4 mV | 3.11 | | | offset |
+| Active power at 1 MS/s | 140 uW | 92.8 | | | power, whole macro and OpenSTA |
+| Power-down current | 1 uA | 0.057 | | | power, whole macro and OpenSTA |
+| Common-mode buffer phase margin | 45 deg | 83.9 | 80.6 | 85.1 | cmbuf_loop |
+| Common-mode buffer start-up to 5 mV | 2.5 us | 1.08 | 1.63 | 0.67 | cmbuf_start |
+| Switch oxide, held for 5 ns (own row) | 1.32 V | 1.25 | 1.27 | 1.25 | conv, whole macro |
+
+Active power splits into 16.0 uW from VDD for the analog blocks, 6.5 uW from
+the reference and 70.3 uW for the controller. The controller's share comes
+from OpenSTA on its synthesised netlist (sg13g2_stdcell, typical Liberty)
+with the activity of a gate-level simulation of ten conversions. Of the
+power-down current, 0.048 uA is the controller's leakage and clock gate,
+from a gate-level simulation of 2 us of power-down with CLK running.
+
+The conv bench also prints the figures that the design review asked for.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Full scale fs_v (V, differential) | 0.957 | 0.961 | 0.950 |
+| Missing codes on the ramp through zero | 0 | 0 | 0 |
+| Track error after each DC step, up to 1.9 FS (LSB) | 0.042 | 0.060 | 0.006 |
+| X range during conversion (V) | -0.134 to 1.316 | -0.075 to 1.401 | -0.132 to 1.274 |
+| Y range in cycle 4 (V) | -0.011 to 0.962 | 0.021 to 0.967 | -0.013 to 0.955 |
+
+The block benches (comparator and switches, run with `signoff sim` and no row
+of their own) give a comparator decision time of 10.1 ns for 0.18 mV at
+ss_cold, an input-referred comparator noise of 0.25 mV rms at tt (an estimate
+from .noise, because ngspice has no periodic noise analysis), input switch
+resistance 1.88 kohm and transfer switch resistance 0.89 kohm at ss_cold.
 
 ## Ports
 
