@@ -40,11 +40,7 @@ Vpd PD 0 0
 * Controller and macro
 .include $ROOT/benches/controller.inc
 
-* Relax the truncation tolerance
-* ngspice drops trtol to 1 when XSPICE devices are present. Setting it back to
-* the usual 7 saved a third of the iterations but stopped the wake-up bench
-* with 'timestep too small' at tt, so 3 is used.
-.options method=gear reltol=1e-4 xtrtol=3
+.options method=gear reltol=1e-4
 .tran 2n 66.7u
 
 .control

@@ -10,7 +10,9 @@ severity, the fix, and the run that now covers it with the figure it gave.
 All figures come from the schematic (no layout is extracted yet) and from
 `signoff sim` runs of this project's benches: the whole macro in the conv,
 wakeup and power benches, and single blocks in the others. Corners are the
-locked tt, ss_cold and ff_hot.
+locked tt, ss_cold and ff_hot. The whole-macro runs were made while their
+decks set xtrtol=3, which the decks no longer do (Design failures, 'Relaxed
+truncation stopped the benches').
 
 Findings
 --------

@@ -33,7 +33,7 @@ also drops its truncation tolerance to 1 when XSPICE devices are present.
 The fix was threefold: the bench now holds 64 conversions (the sine has 16
 samples, the ramp 12 steps), the DAC bit drivers use four transistors instead
 of eight (the p-plate driver is the bit's input inverter and the n plate
-follows the p plate), and the decks set xtrtol=7. Gear integration with
+follows the p plate). Gear integration with
 reltol=1e-3 was tried and stopped with 'timestep too small' at 46.5 us, so
 reltol stays at 1e-4.
 
@@ -64,11 +64,16 @@ bits, and bit 9's strong legs were widened to match. The same trial then
 gave Y_n no lower than -0.11 V at tt, -0.09 V at ff_hot and +0.01 V at
 ss_cold, with 0.3 mV of error at tt.
 
-Relaxed truncation stopped the wake-up bench
---------------------------------------------
+Relaxed truncation stopped the benches
+--------------------------------------
 
-With xtrtol=7 the wake-up bench stopped at 24.2 us with 'timestep too small'
-at tt. With xtrtol=3 and with the default it completed, so the decks use 3.
+ngspice drops trtol to 1 when XSPICE devices are present. Setting it back to
+7 (xtrtol) saved a third of the iterations, but the wake-up bench stopped at
+24.2 us with 'timestep too small' at tt. With xtrtol=3 the wake-up bench ran,
+but mismatch sample 1 of the conv bench at tt stopped the same way at 33.6
+us, during the bit 0 decision of a conversion. The same deck ran through with
+the default, and failed again with xtrtol=3 plus itl4=40 or rshunt=1e12, so
+the decks keep ngspice's default and pay the run time.
 
 S2 leaks far more than the plan allows at ff_hot
 ------------------------------------------------

@@ -42,13 +42,17 @@ Every figure below comes from the schematic, simulated in ngspice with the
 kit's models by `signoff sim signoff/timesar.toml BENCH --corner CORNER`. No
 layout is extracted yet, so no figure is post-layout. The model is not built
 yet, so the model rows (SNDR, SFDR, comparator noise, agreement) have no
-figure.
+figure. The whole-macro runs (conv, wakeup, power) were made while their
+decks relaxed ngspice's truncation tolerance (xtrtol=3). The decks now keep
+the default, because the relaxed setting stopped one mismatch run (Design failures,
+'Relaxed truncation stopped the benches'), and `make check` reports the figures of the default
+setting in build/signoff/timesar/report.json.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | Largest DC code error from the best-fit line, six points to 0.95 FS | 3 LSB | 0.87 | 0.58 | 0.73 | conv, whole macro |
 | Largest code error on a 16-sample 0.9 FS sine | 3 LSB | 0.41 | 0.33 | 0.56 | conv, whole macro |
-| The same two, 5 mismatch seeds at tt | 3 LSB | MC_CONV / MC_SINE | | | conv, whole macro |
+| The same two, worst of mismatch seeds 2 to 5 at tt (seed 1 stopped) | 3 LSB | 0.87 / 0.70 | | | conv, whole macro |
 | Wake-up error, first code against codes 12 to 19 | 2 LSB | 0 | 0.63 | 0 | wakeup, whole macro |
 | Wake-up time, release to first code | 5 us | 3.58 | 3.58 | 3.58 | wakeup, whole macro |
 | Offset sigma, 20 seeds, with its loads | 4 mV | 3.11 | | | offset |
