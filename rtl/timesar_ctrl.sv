@@ -29,6 +29,9 @@ module timesar_ctrl (
   assign rst_n_pd = RST_N & ~PD;
 
   // Synchronise the release
+  // Every other flop takes awake as its asynchronous reset. A pulse too short
+  // to clear the synchroniser resets nothing, and one that clears either stage
+  // holds every flop in reset through at least one clock edge.
   logic awake_meta;
   logic awake;
 
@@ -57,6 +60,8 @@ module timesar_ctrl (
 
   // Compute the output word
   // DOUT = Dsar + 512 * (1 - c) - L[n-1], with bit 0 decided in this edge.
+  // Bit 0 enters DOUT straight from the comparator to keep DOUT's timing, so a
+  // late decision can move this one word by 1 LSB, never the held state.
   logic [9:0]  final_bits;
   logic [10:0] result;
 
@@ -65,8 +70,8 @@ module timesar_ctrl (
                 + (compensation ? 11'd0 : 11'd512)
                 - {2'b00, lsb_code};
 
-  always_ff @(posedge clk_gated or negedge rst_n_pd) begin
-    if (!rst_n_pd) begin
+  always_ff @(posedge clk_gated or negedge awake) begin
+    if (!awake) begin
       running <= 1'b0;
       wake_count <= '0;
       cycle <= '0;
@@ -81,8 +86,6 @@ module timesar_ctrl (
       CMPD <= 1'b1;
       DOUT <= '0;
       DVALID <= 1'b0;
-    end else if (!awake) begin
-      CMPD <= 1'b1;
     end else if (!running) begin
 
       // Wait for the buffer, then track ahead of the first conversion
@@ -98,6 +101,7 @@ module timesar_ctrl (
       end
     end else begin
       cycle <= cycle + 4'd1;
+      CMPD <= 1'b0;
       DVALID <= 1'b0;
       compare_enable <= 1'b0;
 
@@ -118,7 +122,6 @@ module timesar_ctrl (
 
         // Set the compensation step through the slow leg
         4'd3: begin
-          compensation <= ~decision;
           bits[9] <= ~decision;
         end
 
@@ -128,8 +131,12 @@ module timesar_ctrl (
           PHI2BOOST <= 1'b0;
         end
 
-        // Return to the reset state
+        // Return to the reset state and keep the hold state
+        // c and L are copied from the DAC flops, never captured again from the
+        // comparator, so the arithmetic subtracts exactly what the DAC added.
         4'd5: begin
+          compensation <= bits[9];
+          lsb_code <= bits[8:0];
           bits <= 10'b10_0000_0000;
           trial <= 10'b10_0000_0000;
           compare_enable <= 1'b1;
@@ -138,7 +145,6 @@ module timesar_ctrl (
         // Resolve the last bit and restart tracking
         4'd15: begin
           bits[0] <= decision;
-          lsb_code <= final_bits[8:0];
           DOUT <= result;
           DVALID <= 1'b1;
           PHI1 <= 1'b1;
@@ -160,8 +166,8 @@ module timesar_ctrl (
   // Select bit 9's slow leg from mid-cycle 3 to mid-cycle 4
   // Falling-edge timing keeps both D9SLOW edges half a cycle away from bit 9's
   // move, and gives the strong leg half a cycle to settle before X floats.
-  always_ff @(negedge clk_gated or negedge rst_n_pd) begin
-    if (!rst_n_pd) begin
+  always_ff @(negedge clk_gated or negedge awake) begin
+    if (!awake) begin
       D9SLOW <= 1'b0;
     end else begin
       D9SLOW <= running && (cycle == 4'd3);
