@@ -17,24 +17,25 @@ XMNN BN DB REFN VSS sg13_lv_nmos w={nw} l={nl} as={nw*0.34u} ad={nw*0.34u} ps={2
 
 * Bits 8 to 1
 * Every plate rises and falls with about the same time constant, 1 ns at tt,
-* so the driver resistance doubles for each bit down and long channels make
-* the small bits slow. Plates that move in opposite directions at one edge then
+* on its own plate and the extracted wiring of the drawn array, so the driver
+* resistance roughly doubles for each bit down and long channels make the
+* small bits slow. Plates that move in opposite directions at one edge then
 * cancel on the floating X as they go. With fast small bits, X dipped by 0.5 V
 * at the reset state, which took Y below VSS and opened the input switch.
-XB8 D8 BP8 BN8 REFP REFN VDD VSS dac_driver_bit pw=1u nw=0.3u                ; 384 fF, 2 kohm both ways
-XB7 D7 BP7 BN7 REFP REFN VDD VSS dac_driver_bit pw=0.5u nw=0.15u             ; 192 fF, 4 kohm
-XB6 D6 BP6 BN6 REFP REFN VDD VSS dac_driver_bit pw=0.2u nw=0.15u nl=0.34u    ; 96 fF, 10 kohm
-XB5 D5 BP5 BN5 REFP REFN VDD VSS dac_driver_bit pw=0.15u pl=0.2u nw=0.15u nl=0.68u  ; 48 fF, 21 kohm
-XB4 D4 BP4 BN4 REFP REFN VDD VSS dac_driver_bit pw=0.15u pl=0.41u nw=0.15u nl=1.36u ; 24 fF, 42 kohm
-XB3 D3 BP3 BN3 REFP REFN VDD VSS dac_driver_bit pw=0.15u pl=0.81u nw=0.15u nl=2.7u  ; 12 fF, 83 kohm
-XB2 D2 BP2 BN2 REFP REFN VDD VSS dac_driver_bit pw=0.15u pl=1.6u nw=0.15u nl=5.4u   ; 6 fF, 170 kohm
-XB1 D1 BP1 BN1 REFP REFN VDD VSS dac_driver_bit pw=0.15u pl=3.2u nw=0.15u nl=10.8u  ; 3 fF, 330 kohm
+XB8 D8 BP8 BN8 REFP REFN VDD VSS dac_driver_bit pw=1.2u nw=0.36u                ; 384 + 68 fF, 1.7 kohm both ways
+XB7 D7 BP7 BN7 REFP REFN VDD VSS dac_driver_bit pw=0.62u nw=0.19u               ; 192 + 47 fF, 3.2 kohm
+XB6 D6 BP6 BN6 REFP REFN VDD VSS dac_driver_bit pw=0.24u nw=0.15u nl=0.28u      ; 96 + 21 fF, 8 kohm
+XB5 D5 BP5 BN5 REFP REFN VDD VSS dac_driver_bit pw=0.15u pl=0.15u nw=0.15u nl=0.52u ; 48 + 16 fF, 16 kohm
+XB4 D4 BP4 BN4 REFP REFN VDD VSS dac_driver_bit pw=0.15u pl=0.27u nw=0.15u nl=0.88u ; 24 + 14 fF, 27 kohm
+XB3 D3 BP3 BN3 REFP REFN VDD VSS dac_driver_bit pw=0.15u pl=0.54u nw=0.15u nl=1.8u  ; 12 + 6 fF, 56 kohm
+XB2 D2 BP2 BN2 REFP REFN VDD VSS dac_driver_bit pw=0.15u pl=0.54u nw=0.15u nl=1.8u  ; 6 + 12 fF, 56 kohm
+XB1 D1 BP1 BN1 REFP REFN VDD VSS dac_driver_bit pw=0.15u pl=1.2u nw=0.15u nl=4.05u  ; 3 + 5 fF, 120 kohm
 
 * Bit 0 and the fixed n-side dummy
-XM0PP B0P D0 REFP REFP sg13_lv_pmos w=0.15u l=3.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; as bit 1
-XM0PN B0P D0 REFN VSS sg13_lv_nmos w=0.15u l=10.8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMDP DN VDD REFP REFP sg13_lv_pmos w=0.15u l=3.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; same output as bit 0, held at REFN
-XMDN DN VDD REFN VSS sg13_lv_nmos w=0.15u l=10.8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XM0PP B0P D0 REFP REFP sg13_lv_pmos w=0.15u l=1.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; as bit 1
+XM0PN B0P D0 REFN VSS sg13_lv_nmos w=0.15u l=4.05u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMDP DN VDD REFP REFP sg13_lv_pmos w=0.15u l=1.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; same output as bit 0, held at REFN
+XMDN DN VDD REFN VSS sg13_lv_nmos w=0.15u l=4.05u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * Bit 9 input and slow-leg select
 XM9IP D9B D9 VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -45,14 +46,14 @@ XMSBP SLOWT SLOWB VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.2
 XMSBN SLOWT SLOWB VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * Bit 9 strong legs, off while D9SLOW is high
-XM9PP BP9 D9 P9S REFP sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 768 fF, 1 kohm stack at tt like bits 8 and 7
-XM9PE P9S SLOWT REFP REFP sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM9PN BP9 D9 N9S VSS sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XM9NE N9S SLOWB REFN VSS sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XM9QP BN9 D9B Q9S REFP sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM9QE Q9S SLOWT REFP REFP sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM9QN BN9 D9B M9S VSS sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XM9ME M9S SLOWB REFN VSS sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XM9PP BP9 D9 P9S REFP sg13_lv_pmos w=4.6u l=0.13u as=1.56p ad=1.56p ps=9.88u pd=9.88u ; 768 + 118 fF, 0.87 kohm stack at tt like bits 8 and 7
+XM9PE P9S SLOWT REFP REFP sg13_lv_pmos w=4.6u l=0.13u as=1.56p ad=1.56p ps=9.88u pd=9.88u
+XM9PN BP9 D9 N9S VSS sg13_lv_nmos w=1.4u l=0.13u as=0.476p ad=0.476p ps=3.48u pd=3.48u
+XM9NE N9S SLOWB REFN VSS sg13_lv_nmos w=1.4u l=0.13u as=0.476p ad=0.476p ps=3.48u pd=3.48u
+XM9QP BN9 D9B Q9S REFP sg13_lv_pmos w=4.6u l=0.13u as=1.56p ad=1.56p ps=9.88u pd=9.88u
+XM9QE Q9S SLOWT REFP REFP sg13_lv_pmos w=4.6u l=0.13u as=1.56p ad=1.56p ps=9.88u pd=9.88u
+XM9QN BN9 D9B M9S VSS sg13_lv_nmos w=1.4u l=0.13u as=0.476p ad=0.476p ps=3.48u pd=3.48u
+XM9ME M9S SLOWB REFN VSS sg13_lv_nmos w=1.4u l=0.13u as=0.476p ad=0.476p ps=3.48u pd=3.48u
 
 * Bit 9 slow legs
 * Long channels limit the current, so the compensation step ramps instead of

@@ -1,0 +1,1 @@
+* Empty corner header for the ideal array
