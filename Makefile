@@ -54,8 +54,16 @@ build/synth/powerdown.vcd: build/synth/activity.vvp
 lint:
 	verilator --lint-only -Wall --top-module timesar_cosim $(RTL)
 
+# Controller reset test in Icarus
+.PHONY: rtl-test
+rtl-test:
+	mkdir -p build/rtl
+	iverilog -g2012 -o build/rtl/reset_pulses.vvp tests/rtl/reset_pulses_tb.sv rtl/timesar_ctrl.sv
+	vvp -n build/rtl/reset_pulses.vvp | tee build/rtl/reset_pulses.log
+	grep -q '^reset_pulses: pass,' build/rtl/reset_pulses.log
+
 # Measurement tests
-test: venv
+test: venv rtl-test
 	python -m pytest -q tests
 
 # Typical conversion of DC points, a short sine and a ramp, with every code
@@ -66,9 +74,29 @@ conv: all
 # Everything that CI runs
 check: all test signoff
 
+# The drawn array first, because it takes seconds
+CONFIGS := signoff/cap_array.toml signoff/timesar.toml
+
 signoff: all
-	signoff run signoff/timesar.toml; status=$$?; \
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+# Block benches at corners that cross supply, temperature and passives, outside CI
+.PHONY: crossed
+crossed: all
+	signoff run corners/crossed.toml
 
 clean:
 	rm -rf build
+
+# Drawn capacitor array and its picture
+LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
+.PHONY: layout layout-png
+all: layout
+layout: build/gds/cap_array.gds
+
+build/gds/cap_array.gds: layout/cap_array.py
+	$(LAYOUT_PYTHON) layout/cap_array.py --gds $@
+
+layout-png: layout/cap_array.py
+	$(LAYOUT_PYTHON) layout/cap_array.py --gds build/gds/cap_array.gds --png doc/cap_array.png

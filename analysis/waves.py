@@ -71,3 +71,22 @@ def sustained_max(time, value, duration, step=0.1e-9):
     for shift in range(1, width):
         np.minimum(held, sampled[shift: len(sampled) - width + 1 + shift], out=held)
     return float(held.max())
+
+
+def sustained_extremes(time, value, starts, length, duration, step=0.1e-9):
+    """Lowest and highest levels that value holds for at least duration inside
+    any window [start, start + length]."""
+    if length < duration:
+        raise WaveError("a window must be at least as long as the duration")
+    lows, highs = [], []
+    for start in starts:
+        if start < time[0] or start + length > time[-1]:
+            raise WaveError(f"the window at {start:.6g} s lies outside the waveform")
+        inside = (time > start) & (time < start + length)
+        window_time = np.concatenate(([start], time[inside], [start + length]))
+        window_value = np.interp(window_time, time, value)
+        highs.append(sustained_max(window_time, window_value, duration, step))
+        lows.append(-sustained_max(window_time, -window_value, duration, step))
+    if not lows:
+        raise WaveError("no windows to judge")
+    return min(lows), max(highs)

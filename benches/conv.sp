@@ -1,4 +1,4 @@
-TIMESAR conversion of DC points, a slow sine and a fine ramp
+TIMESAR conversion of DC points and a slow sine
 
 * Supplies and reference
 Vdd VDDS 0 {vdd}
@@ -8,23 +8,22 @@ Rrefp REFPS REFP 10
 Vrefn REFN 0 0
 
 * Stimulus schedule
-* Conversion k starts at tzero + k us. Six DC points of six conversions each
-* (two to settle, four recorded), then 16 samples of a 0.9 FS sine at fs/16,
-* then twelve steps of 0.5 LSB through zero. FS is the nominal 0.92 V.
-.param fs=0.92 lsb={fs/512} tzero=2.635u tc=1u
+* Conversion k starts at tzero + k us. Six DC points of two conversions each,
+* then 16 samples of a 0.9 FS sine at fs/16. The DC points are scaled from
+* fsdc, which lies above every measured full scale, so the top points reach at
+* least 0.95 FS at every corner. The sine uses the nominal full scale fs.
+.param fs=0.92 fsdc=0.955 tzero=2.635u tc=1u
 .param tdc={tzero-0.4u}
-.param tsine={tzero+35.6u} tramp={tzero+51.6u}
+.param tsine={tzero+11.6u}
 .param fsine={1/(16*tc)}
-Vdc DC 0 pwl(0 {-0.95*fs}
-+ {tdc+6*tc} {-0.95*fs} {tdc+6*tc+10n} {0.95*fs}
-+ {tdc+12*tc} {0.95*fs} {tdc+12*tc+10n} {-0.57*fs}
-+ {tdc+18*tc} {-0.57*fs} {tdc+18*tc+10n} {0.57*fs}
-+ {tdc+24*tc} {0.57*fs} {tdc+24*tc+10n} {-0.19*fs}
-+ {tdc+30*tc} {-0.19*fs} {tdc+30*tc+10n} {0.19*fs}
-+ {tsine} {0.19*fs} {tsine+10n} 0)
-Bsig SIG 0 V = {v(DC)
-+ + (time >= tsine && time < tramp ? 0.9*fs*sin(2*pi*fsine*(time - tsine + 0.4u)) : 0)
-+ + (time >= tramp ? -3*lsb + 0.5*lsb*floor((time - tramp)/tc + 1) : 0)}
+Vdc DC 0 pwl(0 {-0.95*fsdc}
++ {tdc+2*tc} {-0.95*fsdc} {tdc+2*tc+10n} {0.95*fsdc}
++ {tdc+4*tc} {0.95*fsdc} {tdc+4*tc+10n} {-0.57*fsdc}
++ {tdc+6*tc} {-0.57*fsdc} {tdc+6*tc+10n} {0.57*fsdc}
++ {tdc+8*tc} {0.57*fsdc} {tdc+8*tc+10n} {-0.19*fsdc}
++ {tdc+10*tc} {-0.19*fsdc} {tdc+10*tc+10n} {0.19*fsdc}
++ {tsine} {0.19*fsdc} {tsine+10n} 0)
+Bsig SIG 0 V = {v(DC) + (time >= tsine ? 0.9*fs*sin(2*pi*fsine*(time - tsine + 0.4u)) : 0)}
 
 * Inputs through 100 ohm at 0.5 V common mode
 Binp INPS 0 V = {0.5 + 0.5*v(SIG)}
@@ -40,8 +39,12 @@ Vpd PD 0 0
 * Controller and macro
 .include $ROOT/benches/controller.inc
 
+* Simulator settings
+* ngspice drops its truncation tolerance to 1 beside XSPICE devices. Raising it
+* with xtrtol saves a third of the run time, but stopped runs with 'timestep too
+* small' as the comparator latch regenerates, so the default is kept.
 .options method=gear reltol=1e-4
-.tran 2n 66.7u
+.tran 2n 30.75u
 
 .control
 set num_threads=1

@@ -63,29 +63,48 @@ RDN DN REFN 1.5k
 
 .control
 set num_threads=1
-save v(OUTP) v(VDD) v(CMPP) i(Vcin)
+save v(OUTP) v(OUTN) v(xcmp.lp) v(xcmp.ln) v(VDD) v(CMPP) i(Vcin)
 
 * Bisect the trip point, one decision a run
 * The step is capped at 0.1 ns, because coarser steps move the kit's trip point.
 echo "offset: bisecting the trip point from -16 to +16 mV"
 set low = -16
 set high = 16
+let ups = 0
+let downs = 0
+let unsettled = 0
 repeat 10
   let middle = 0.5*($low + $high)
   let trim = 1e-3*middle
   alter vtrim dc = $&trim
   tran 0.1n 95n 0 0.1n
   let last = length(time) - 1
-  let up = v(OUTP)[last] gt 0.5*v(VDD)[last]
+  let supply = v(VDD)[last]
+  let up = v(OUTP)[last] gt 0.5*supply
+  let railed = (v(OUTP)[last] lt 0.1*supply) | (v(OUTP)[last] gt 0.9*supply)
+  let complement = abs(v(OUTP)[last] + v(OUTN)[last] - supply) lt 0.1*supply
+  let latched = abs(v(xcmp.lp)[last] - v(xcmp.ln)[last]) gt 0.8*supply
+  let agrees = (v(xcmp.ln)[last] lt v(xcmp.lp)[last]) eq up
+  let unsettled = unsettled + 1 - (railed & complement & latched & agrees)
   if up
     set high = "$&middle"
+    let ups = ups + 1
   else
     set low = "$&middle"
+    let downs = downs + 1
   end
   echo "offset: $&middle mV gives $&up"
 end
 let trip = 0.5*($low + $high)
 set trip = "$&trip"
+
+* Refuse a comparator that did not decide
+* An unclocked comparator still gives a trip point, set by the SR latch's
+* operating point, so the latch nodes must have split as well.
+if (ups eq 0) | (downs eq 0) | (unsettled gt 0) | (abs(trip) gt 15)
+  echo "offset: no valid trip point, $&ups up and $&downs down decisions, $&unsettled not latched with complementary outputs, trip $&trip mV"
+  quit 1
+end
 
 * Measure input capacitance from a 10 mV step late in evaluate
 let trim = 1e-3*$trip

@@ -23,6 +23,10 @@ Vpd PD 0 pwl(0 0 {tpd} 0 {tpd+1n} {vdd})
 * Controller and macro
 .include $ROOT/benches/controller.inc
 
+* Simulator settings
+* ngspice drops its truncation tolerance to 1 beside XSPICE devices. Raising it
+* with xtrtol saves a third of the run time, but stopped runs with 'timestep too
+* small' as the comparator latch regenerates, so the default is kept.
 .options method=gear reltol=1e-4
 .tran 2n 24u
 

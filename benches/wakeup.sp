@@ -27,6 +27,10 @@ Vpd PD 0 pwl(0 {vdd} {trel1} {vdd} {trel1+1n} 0 {tpd2} 0 {tpd2+1n} {vdd} {trel2}
 * Controller and macro
 .include $ROOT/benches/controller.inc
 
+* Simulator settings
+* ngspice drops its truncation tolerance to 1 beside XSPICE devices. Raising it
+* with xtrtol saves a third of the run time, but stopped runs with 'timestep too
+* small' as the comparator latch regenerates, so the default is kept.
 .options method=gear reltol=1e-4
 .tran 2n 33.3u
 

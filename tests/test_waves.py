@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from analysis.waves import WaveError, at, crossings, read_table, sustained_max, window_extremes
+from analysis.waves import WaveError, at, crossings, read_table, sustained_extremes, sustained_max, window_extremes
 
 CASES = Path(__file__).parent / "cases"
 
@@ -54,3 +54,29 @@ def test_sustained_max_ignores_short_spikes():
 def test_sustained_max_refuses_a_short_wave():
     with pytest.raises(WaveError):
         sustained_max(np.array([0.0, 1e-9]), np.array([0.0, 1.0]), 5e-9)
+
+
+def test_sustained_extremes_in_windows():
+    time = np.linspace(0, 100e-9, 1001)
+    value = np.zeros_like(time)
+    value[(time > 10e-9) & (time < 20e-9)] = -0.5
+    value[(time > 30e-9) & (time < 32e-9)] = -0.9
+    value[(time > 60e-9) & (time < 70e-9)] = 0.8
+    low, high = sustained_extremes(time, value, [0, 50e-9], 40e-9, 5e-9)
+    print("low", low, "high", high)
+    assert low == pytest.approx(-0.5, abs=1e-6)
+    assert high == pytest.approx(0.8, abs=1e-6)
+    assert sustained_extremes(time, value, [50e-9, 0], 40e-9, 5e-9) == (low, high)
+    low, high = sustained_extremes(time, value, [50e-9], 40e-9, 5e-9)
+    assert low == pytest.approx(0.0, abs=1e-6)
+
+
+def test_sustained_extremes_refuse_bad_windows():
+    time = np.linspace(0, 100e-9, 101)
+    value = np.zeros_like(time)
+    with pytest.raises(WaveError):
+        sustained_extremes(time, value, [80e-9], 40e-9, 5e-9)
+    with pytest.raises(WaveError):
+        sustained_extremes(time, value, [0], 2e-9, 5e-9)
+    with pytest.raises(WaveError):
+        sustained_extremes(time, value, [], 40e-9, 5e-9)

@@ -1,0 +1,1018 @@
+Crossed corners
+===============
+
+TIMESAR is signed off at three corners: tt, ss_cold (ss, 1.08 V, -40 C,
+resistors, capacitors and bipolars at wcs) and ff_hot (ff, 1.32 V, 85 C, all
+passives at bcs). The specification allows any supply from 1.08 to 1.32 V at
+any temperature from -40 to 85 C, and the kit's passive corners do not follow
+its transistor corner. A block can therefore meet its budgets at the sign-off
+corners and still miss them where supply, temperature or passives cross. This
+page gives the block benches at five such corners, beside the same benches at
+the sign-off corners, and what they showed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - VDD
+     - Temperature
+     - res, cap, hbt
+     - Crossing
+   * - ss_cold_high
+     - ss
+     - 1.32 V
+     - -40 C
+     - wcs
+     - slow and cold at the high supply
+   * - ss_hot_low
+     - ss
+     - 1.08 V
+     - 85 C
+     - wcs
+     - slow and hot at the low supply
+   * - ff_hot_low
+     - ff
+     - 1.08 V
+     - 85 C
+     - bcs
+     - fast and hot at the low supply
+   * - ss_cold_bcs
+     - ss
+     - 1.08 V
+     - -40 C
+     - bcs
+     - slow transistors with fast passives
+   * - ff_hot_wcs
+     - ff
+     - 1.32 V
+     - 85 C
+     - wcs
+     - fast transistors with slow passives
+
+Every corner has VREF = 1.0 V.
+
+Running the benches
+-------------------
+
+``make crossed`` runs ``signoff run corners/crossed.toml``. The configuration
+lies outside signoff/, so CI never runs it. It holds the five corners and
+includes corners/blocks.toml, which lists the block benches and their rows.
+A whole run takes about 6 minutes on 2 cores (11 core-minutes), and today it
+ends in SIGNOFF FAIL because of the two rows under Failures.
+
+corners/locked.toml gives the same benches and rows at tt, ss_cold and
+ff_hot, so that you can run the DAC driver bench, which the sign-off
+configuration does not list, at those corners::
+
+    signoff sim corners/locked.toml dac_settle --corner tt
+
+Every figure on this page comes from the schematic (no layout is extracted)
+with nominal devices, simulated in ngspice 45 with the kit's models. The
+capacitor array is the schematic of the drawn array (4-unit cells for bits 9
+to 3). The crossed-corner figures come from ``make crossed``. The sign-off
+corner figures come from ``signoff sim signoff/timesar.toml BENCH --corner C``
+for switches, comparator, cmbuf_loop and cmbuf_start, from the same command
+with ``--samples 0`` for offset (nominal devices, one bisection), and from
+``signoff sim corners/locked.toml dac_settle --corner C``.
+
+DAC driver bench
+----------------
+
+benches/dac_settle.sp drives cap_array from dac_driver, with the comparator's
+input (20 fF) and the wire estimate on Y, and the reference fed through 10 ohm
+with the top level's 10 pF decoupling. It makes two runs.
+
+In the first run X is held at VCM through 1.5 kohm a side, the largest S2
+resistance of the budget, behind 1 kohm of buffer impedance. Bit 9 makes both
+compensation moves through its slow leg with the controller's timing: D9SLOW
+high from mid-cycle 3 to mid-cycle 4, and D9 moving at the start of cycle 4.
+The bench prints the largest excursion of X over cycle 4 (x_comp_mv), split
+into the part before the strong leg returns at mid-cycle 4 (x_slow_mv) and the
+part after it (x_strong_mv). It also prints the smallest share of a plate's
+move that the slow leg made by mid-cycle 4 (slow_share_pct), and the
+differential X left at the start of cycle 5, where X is released
+(x_return_lsb).
+
+In the second run X and Y float, and each bit is set and cleared once with
+100 ns between edges. For each edge the bench takes the time from the logic
+input's midpoint until the differential Y stays within 0.1 LSB of its final
+value. The LSB is bit 9's step on Y divided by 512, and that step is printed
+as the full scale (fs_v, which is g times VREF). A bit that never leaves the
+tolerance, or a window that ends outside it, prints no settling time, so its
+row fails. Every binary weight came out within 0.02 LSB of its ideal value at
+all eight corners.
+
+Rows
+----
+
+The rows in corners/blocks.toml hold each block to a locked limit or to its
+budget in the TIMESAR architecture (sections Blocks, Budgets, Signal path,
+and Full scale and levels).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Bound
+     - Basis
+   * - s1_resistance
+     - switches.ron1_kohm
+     - <= 2.5 kohm
+     - bootstrap budget
+   * - s2_resistance
+     - switches.ron2_kohm
+     - <= 1.5 kohm
+     - transfer budget
+   * - track_error
+     - switches.track_err_lsb
+     - <= 0.1 LSB
+     - track settling budget for a full-scale step
+   * - switch_oxide
+     - switches.oxide_max_v
+     - <= 1.32 V
+     - no gate oxide above 1.32 V for more than 5 ns
+   * - comparator_hold
+     - comparator.hold_ok
+     - = 1
+     - the SR latch holds each decision through reset
+   * - comparator_sign
+     - comparator.sign_large_ok
+     - = 1
+     - the pre-comparison reads Y anywhere from 0 to 1.0 V
+   * - comparator_decision
+     - comparator.t_decide_ns
+     - <= 15 ns
+     - 0.1 LSB decided within 15 ns at 0.5 V common mode
+   * - comparator_decision_cm06
+     - comparator.t_decide_cm06_ns
+     - <= 23.8 ns
+     - the same at 0.6 V common mode
+   * - comparator_noise
+     - comparator.noise_mv
+     - <= 0.4 mV
+     - comparator noise budget
+   * - offset_decides
+     - offset.vos_mv
+     - -12 to 12 mV
+     - a comparator that never flips reads -15.97 or +15.97 mV, so a trip
+       point within 12 mV shows both decisions
+   * - comparator_input_cap
+     - offset.cin_ff
+     - <= 20 fF
+     - comparator input capacitance budget
+   * - cmbuf_phase_margin
+     - cmbuf_loop.pm_deg
+     - >= 45 deg
+     - locked row
+   * - cmbuf_level
+     - cmbuf_loop.vcm_v
+     - 0.56 to 0.64 V
+     - VCM = 0.60 V +- 40 mV
+   * - cmbuf_startup
+     - cmbuf_start.startup_us
+     - <= 2.5 us
+     - locked row
+   * - cmbuf_startup_budget
+     - cmbuf_start.startup_us
+     - <= 2.0 us
+     - cm_buffer budget, within 5 mV 2 us after CMPD falls
+   * - dac_settling
+     - dac_settle.settle_ns
+     - <= 20 ns
+     - every bit within 0.1 LSB in 20 ns
+   * - dac_compensation_x
+     - dac_settle.x_comp_mv
+     - <= 50 mV
+     - X, held through S2, moves by less than 50 mV in cycle 4
+   * - dac_compensation_return
+     - dac_settle.x_return_lsb
+     - <= 0.1 LSB
+     - X returns within 0.1 LSB in 62 ns after the compensation
+   * - dac_gain
+     - dac_settle.fs_v
+     - >= 0.925 V
+     - gain g >= 0.925 with VREF = 1.0 V
+
+Results
+-------
+
+A figure in bold lies outside its bound. Figures without a bound are printed
+by the benches and given for reference.
+
+Input and transfer switches (switches bench)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Bound
+     - tt
+     - ss_cold
+     - ff_hot
+     - ss_cold_high
+     - ss_hot_low
+     - ff_hot_low
+     - ss_cold_bcs
+     - ff_hot_wcs
+   * - S1 resistance, 0 to 1.0 V (kohm)
+     - <= 2.5
+     - 1.19
+     - 1.88
+     - 1.00
+     - 0.95
+     - 1.87
+     - 1.55
+     - 2.08
+     - 0.97
+   * - S2 resistance, boosted (kohm)
+     - <= 1.5
+     - 0.612
+     - 0.890
+     - 0.539
+     - 0.493
+     - 0.926
+     - 0.769
+     - 0.965
+     - 0.523
+   * - Track error after a full-scale step (LSB)
+     - <= 0.1
+     - 0.0020
+     - 0.0672
+     - 0.0026
+     - 0.0026
+     - 0.0554
+     - 0.0006
+     - 0.0160
+     - 0.0019
+   * - Differential track error (LSB)
+     -
+     - 0.0003
+     - 0.0146
+     - 0.0010
+     - 0.0002
+     - 0.0103
+     - 0.0010
+     - 0.0041
+     - 0.0008
+   * - Charge injection mismatch as S2 opens (mV)
+     -
+     - 0.0003
+     - 0.0002
+     - 0.0018
+     - 0.0002
+     - 0.0002
+     - 0.0014
+     - 0.0003
+     - 0.0013
+   * - Largest oxide voltage held 5 ns (V)
+     - <= 1.32
+     - 1.31721
+     - **1.32004**
+     - **1.32022**
+     - **1.32124**
+     - **1.32003**
+     - 1.31449
+     - 1.31428
+     - **1.32028**
+   * - X low set by the stimulus (V)
+     -
+     - -0.1255
+     - -0.1278
+     - -0.1211
+     - -0.1281
+     - -0.1277
+     - -0.1207
+     - -0.1224
+     - -0.1265
+   * - X high set by the stimulus (V)
+     -
+     - 1.31721
+     - 1.32004
+     - 1.31408
+     - 1.31971
+     - 1.32003
+     - 1.31449
+     - 1.31428
+     - 1.31985
+   * - S2 off leakage, X at -0.12 V (nA)
+     -
+     - 1.38
+     - 0.00157
+     - 51.3
+     - 0.00157
+     - 1.38
+     - 51.3
+     - 0.00157
+     - 51.3
+   * - S2 off leakage, X at 0 V (nA)
+     -
+     - 0.0282
+     - 8.73e-06
+     - 1.9
+     - 8.73e-06
+     - 0.0365
+     - 1.9
+     - 8.73e-06
+     - 1.9
+   * - S1 off leakage, Y at 1.0 V (nA)
+     -
+     - 0.0227
+     - 7.23e-05
+     - 1.55
+     - 7.23e-05
+     - 0.0275
+     - 1.55
+     - 7.23e-05
+     - 1.55
+   * - S1 off leakage, Y at -0.05 V (nA)
+     -
+     - 0.11
+     - 5.32e-05
+     - 5.98
+     - 5.32e-05
+     - 0.121
+     - 5.98
+     - 5.32e-05
+     - 5.98
+   * - VCM charge a conversion (fC)
+     -
+     - 16.3
+     - 19.0
+     - 22.4
+     - 19.1
+     - 20.2
+     - 18.4
+     - 18.9
+     - 22.6
+
+The highest S1 and S2 resistances occur at ss_cold_bcs, a crossed corner,
+because the boost capacitors are smallest at bcs and lift the gates least (the
+held-on S1 gate sat 22 mV lower than at ss_cold). Both stay inside their
+budgets. S2's off leakage at ff_hot_low and ff_hot_wcs
+equals that at ff_hot (51 nA), which stands in the open items.
+
+Comparator (comparator bench)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Bound
+     - tt
+     - ss_cold
+     - ff_hot
+     - ss_cold_high
+     - ss_hot_low
+     - ff_hot_low
+     - ss_cold_bcs
+     - ff_hot_wcs
+   * - Decision time, 0.18 mV at 0.5 V (ns)
+     - <= 15
+     - 6.53
+     - 10.04
+     - 6.09
+     - 5.09
+     - 11.31
+     - 7.94
+     - 9.28
+     - 6.41
+   * - Decision time at 0.6 V (ns)
+     - <= 23.8
+     - 7.89
+     - 23.77
+     - 6.39
+     - 6.00
+     - 16.16
+     - 9.72
+     - 21.49
+     - 6.76
+   * - Decision time at 0.4 V (ns)
+     -
+     - 5.86
+     - 7.33
+     - 6.08
+     - 4.62
+     - 9.46
+     - 7.19
+     - 6.93
+     - 6.35
+   * - Decisions held through reset
+     - = 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - Sign right at +-0.9 V
+     - = 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - Noise, .noise estimate (mV rms)
+     - <= 0.4
+     - 0.252
+     - 0.189
+     - 0.313
+     - 0.215
+     - 0.274
+     - 0.291
+     - 0.199
+     - 0.297
+   * - Trip point, driven inputs (mV)
+     -
+     - 0.069
+     - 0.031
+     - 0.031
+     - 0.031
+     - 0.031
+     - 0.069
+     - 0.031
+     - 0.031
+   * - Input capacitance in evaluate (fF)
+     -
+     - 18.78
+     - 16.78
+     - 19.46
+     - 18.79
+     - 15.65
+     - 18.58
+     - 17.27
+     - 19.38
+   * - Input capacitance in reset (fF)
+     -
+     - 5.03
+     - 5.24
+     - 5.04
+     - 5.11
+     - 5.00
+     - 5.06
+     - 5.22
+     - 5.05
+   * - Kickback left after a decision (mV)
+     -
+     - 0.078
+     - 0.049
+     - 0.152
+     - 0.049
+     - 0.071
+     - 0.146
+     - 0.060
+     - 0.125
+   * - Kickback peak (mV)
+     -
+     - 5.71
+     - 4.20
+     - 6.54
+     - 5.69
+     - 4.09
+     - 5.67
+     - 5.17
+     - 5.38
+   * - Power, 1 MS/s (uW)
+     -
+     - 3.34
+     - 2.80
+     - 4.94
+     - 3.89
+     - 2.65
+     - 2.89
+     - 2.61
+     - 5.17
+   * - Integration time (ns)
+     -
+     - 3.67
+     - 7.81
+     - 2.51
+     - 3.00
+     - 6.79
+     - 4.02
+     - 7.01
+     - 2.76
+
+The decision at 0.6 V common mode is slowest at ss_cold, a sign-off corner,
+with 0.03 ns to spare. Among the crossed corners ss_cold_bcs comes closest
+(21.5 ns).
+
+Comparator with its loads (offset bench)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Bound
+     - tt
+     - ss_cold
+     - ff_hot
+     - ss_cold_high
+     - ss_hot_low
+     - ff_hot_low
+     - ss_cold_bcs
+     - ff_hot_wcs
+   * - Trip point with loads (mV)
+     - -12 to 12
+     - 0.0156
+     - 0.0156
+     - 0.0156
+     - 0.0156
+     - 0.0156
+     - 0.0156
+     - 0.0156
+     - 0.0156
+   * - Input capacitance with loads (fF)
+     - <= 20
+     - 18.62
+     - 16.74
+     - 19.19
+     - 18.74
+     - 15.71
+     - 18.53
+     - 17.10
+     - 19.27
+
+The bisection decided both ways at every corner (0 mV gave 0, and 8 mV gave
+1).
+
+Common-mode buffer (cmbuf_loop and cmbuf_start benches)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Bound
+     - tt
+     - ss_cold
+     - ff_hot
+     - ss_cold_high
+     - ss_hot_low
+     - ff_hot_low
+     - ss_cold_bcs
+     - ff_hot_wcs
+   * - Phase margin (deg)
+     - >= 45
+     - 83.9
+     - 80.6
+     - 85.1
+     - 84.8
+     - 80.2
+     - 82.6
+     - 81.9
+     - 85.3
+   * - VCM with S2 closed (V)
+     - 0.56 to 0.64
+     - 0.5958
+     - 0.6085
+     - 0.5837
+     - 0.6086
+     - 0.5954
+     - 0.5835
+     - 0.6110
+     - 0.5786
+   * - Unity-gain frequency (MHz)
+     -
+     - 3.61
+     - 2.66
+     - 4.89
+     - 2.98
+     - 2.54
+     - 4.58
+     - 4.34
+     - 3.13
+   * - Loop gain at 1 kHz (dB)
+     -
+     - 47.6
+     - 49.4
+     - 46.0
+     - 50.3
+     - 45.8
+     - 45.3
+     - 48.8
+     - 46.1
+   * - Supply current (uA)
+     -
+     - 10.41
+     - 5.83
+     - 17.75
+     - 6.71
+     - 8.96
+     - 16.23
+     - 9.10
+     - 11.75
+   * - Reference current (uA)
+     -
+     - 3.48
+     - 2.28
+     - 5.51
+     - 2.28
+     - 3.19
+     - 5.51
+     - 3.75
+     - 3.37
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Bound
+     - tt
+     - ss_cold
+     - ff_hot
+     - ss_cold_high
+     - ss_hot_low
+     - ff_hot_low
+     - ss_cold_bcs
+     - ff_hot_wcs
+   * - Start-up to 5 mV (us)
+     - <= 2.5 and 2.0
+     - 1.077
+     - 1.629
+     - 0.673
+     - 1.569
+     - 1.349
+     - 0.690
+     - 0.841
+     - 1.310
+   * - VCM shift after X at its extremes (mV)
+     -
+     - 1.56
+     - 12.40
+     - 7.90
+     - 6.79
+     - 4.97
+     - 12.90
+     - 1.30
+     - 5.67
+   * - Power-down current (uA)
+     -
+     - 0.002
+     - 7.1e-05
+     - 0.05
+     - 0.00022
+     - 0.0043
+     - 0.044
+     - 7.1e-05
+     - 0.05
+
+The start-up figure is judged against both the 2.5 us limit and the 2.0 us
+budget.
+
+DAC drivers with the array (dac_settle bench)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Bound
+     - tt
+     - ss_cold
+     - ff_hot
+     - ss_cold_high
+     - ss_hot_low
+     - ff_hot_low
+     - ss_cold_bcs
+     - ff_hot_wcs
+   * - Slowest bit to 0.1 LSB (ns)
+     - <= 20
+     - 10.10
+     - 10.40
+     - 10.05
+     - 9.55
+     - 13.90
+     - 10.45
+     - 8.60
+     - 10.70
+   * - Bit 9 (ns)
+     -
+     - 6.20
+     - 9.15
+     - 5.25
+     - 6.95
+     - 10.15
+     - 6.45
+     - 7.65
+     - 6.20
+   * - Bit 8 (ns)
+     -
+     - 6.40
+     - 10.40
+     - 4.70
+     - 7.90
+     - 11.10
+     - 6.80
+     - 8.60
+     - 5.75
+   * - Bit 7 (ns)
+     -
+     - 5.00
+     - 6.95
+     - 4.25
+     - 7.80
+     - 8.40
+     - 5.45
+     - 5.85
+     - 5.05
+   * - Bit 6 (ns)
+     -
+     - 5.75
+     - 8.25
+     - 3.50
+     - 8.80
+     - 8.35
+     - 4.35
+     - 6.85
+     - 4.15
+   * - Bit 5 (ns)
+     -
+     - 3.70
+     - 6.15
+     - 3.40
+     - 4.45
+     - 5.50
+     - 2.90
+     - 5.15
+     - 4.05
+   * - Bit 4 (ns)
+     -
+     - 3.80
+     - 5.15
+     - 3.85
+     - 3.80
+     - 5.60
+     - 3.40
+     - 4.35
+     - 4.55
+   * - Bit 3 (ns)
+     -
+     - 3.85
+     - 4.50
+     - 4.00
+     - 3.70
+     - 5.80
+     - 3.70
+     - 3.80
+     - 4.60
+   * - Bit 2 (ns)
+     -
+     - 5.40
+     - 4.60
+     - 5.65
+     - 5.20
+     - 7.85
+     - 5.50
+     - 4.25
+     - 6.20
+   * - Bit 1 (ns)
+     -
+     - 10.10
+     - 8.95
+     - 10.05
+     - 9.55
+     - 13.90
+     - 10.45
+     - 8.55
+     - 10.70
+   * - Bit 0 (ns)
+     -
+     - 9.60
+     - 8.15
+     - 9.25
+     - 9.20
+     - 12.70
+     - 9.10
+     - 7.75
+     - 9.90
+   * - X excursion in cycle 4 (mV)
+     - < 50
+     - **74.7**
+     - 46.8
+     - **90.6**
+     - **78.9**
+     - **67.9**
+     - **64.4**
+     - 43.8
+     - **90.8**
+   * - of it on the slow leg (mV)
+     -
+     - 74.7
+     - 43.9
+     - 90.6
+     - 78.9
+     - 38.1
+     - 64.4
+     - 43.8
+     - 90.8
+   * - of it after the strong leg returns (mV)
+     -
+     - 36.0
+     - 46.8
+     - 18.1
+     - 57.1
+     - 67.9
+     - 15.8
+     - 24.5
+     - 35.4
+   * - Plate move made by the slow leg (%)
+     -
+     - 93.1
+     - 87.9
+     - 96.9
+     - 88.6
+     - 81.3
+     - 97.0
+     - 94.0
+     - 93.8
+   * - X left at release (LSB)
+     - <= 0.1
+     - 0.0042
+     - 0.0055
+     - 0.0031
+     - 0.0084
+     - 0.0161
+     - 0.0015
+     - 0.0029
+     - 0.0038
+   * - Full scale, bit 9 step (V)
+     - >= 0.925
+     - 0.9714
+     - 0.9719
+     - 0.9707
+     - 0.9719
+     - 0.9719
+     - 0.9707
+     - 0.9708
+     - 0.9719
+
+Failures
+--------
+
+Two rows failed. The first is a fault of the DAC driver that the sign-off
+corners show as well. The second is a bound with no margin in the switches
+bench.
+
+X moves too far during the compensation move
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+dac_compensation_x fails at tt (74.7 mV) and ff_hot (90.6 mV), and at four of
+the five crossed corners: ss_cold_high 78.9 mV, ss_hot_low 67.9 mV,
+ff_hot_low 64.4 mV and ff_hot_wcs 90.8 mV. Only ss_cold (46.9 mV) and
+ss_cold_bcs (43.8 mV) meet the 50 mV budget.
+
+The slow leg of bit 9 is a saturated MOS, so the plate starts with its
+largest slope and slows down in the triode region. While X is held, it sits
+away from VCM by about the hold resistance times the plate current, and with
+1.5 kohm and 768 fF that is 1.15 mV for every mV/ns of slope. A 1 V move must
+therefore take at least 23 ns at a constant slope, and it must be nearly done
+by mid-cycle 4 (31.25 ns), because whatever remains is finished by the strong
+leg in about 1 ns and kicks X again. The leg's current spreads more than that
+window allows:
+
+- The slow-leg NMOS takes its gate from VDD, while the PMOS sees only REFP
+  (1.0 V). At 1.32 V (ff_hot, ff_hot_wcs, ss_cold_high) and at tt the falling
+  plate is fastest, and its start gives X 75 to 91 mV (x_slow_mv).
+- At ss_hot_low both legs are weak and make only 81 % of the move by
+  mid-cycle 4, and the strong leg's return gives X 68 mV (x_strong_mv).
+
+Trial runs of the bench's first run on a modified copy of the netlist, made
+outside the project, gave these excursions (mV, worst of both parts):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - tt
+     - ss_cold
+     - ff_hot
+     - ss_cold_high
+     - ss_hot_low
+     - ff_hot_low
+     - ss_cold_bcs
+     - ff_hot_wcs
+   * - As built, 1.5 kohm hold
+     - 74.7
+     - 46.9
+     - 90.6
+     - 78.9
+     - 67.9
+     - 64.4
+     - 43.8
+     - 90.8
+   * - As built, S2 as measured
+     - 39.5
+     - 34.6
+     - 46.7
+     - 38.4
+     - 55.3
+     - 37.3
+     - 29.1
+     - 46.0
+   * - As built, 1.0 kohm hold
+     - 55.3
+     - 37.0
+     - 68.8
+     - 58.8
+     - 57.0
+     - 46.1
+     - 30.1
+     - 69.0
+   * - REFP gate, 1.5 kohm hold
+     - 46.2
+     - 78.0
+     - 54.0
+     - 94.1
+     - 95.1
+     - 54.0
+     - 44.7
+     - 54.0
+   * - REFP gate, slow legs 1.3 times wider, 1.0 kohm hold
+     - 40.0
+     - 40.7
+     - 46.9
+     - 43.2
+     - 57.3
+     - 46.9
+     - 40.7
+     - 46.9
+   * - The same, S2 as measured
+     - 25.4
+     - 37.0
+     - 27.1
+     - 34.3
+     - 55.7
+     - 37.1
+     - 39.5
+     - 26.4
+
+"S2 as measured" holds X through ron2_kohm of the switches bench at the same
+corner. "REFP gate" drives both slow-leg NMOS gates from an inverter pair
+supplied from REFP and REFN, so that both slow legs see 1.0 V of gate drive at
+any supply. With the transfer switch as built, X stays within 50 mV at every
+corner but ss_hot_low (55 mV).
+
+The proposed fix, for the dac_driver cell:
+
+1. Drive XM9WPN and XM9WQN from an inverter pair supplied from REFP and REFN.
+   This removes the supply from the ramp rate, and at 1.5 kohm it lowers the
+   slow part from 75 to 46 mV at tt and from 91 to 54 mV at ff_hot. The
+   NMOS legs are then slower at 1.08 V, so both slow legs must be about 1.3
+   times wider (PMOS 0.65 um, NMOS 0.2 um).
+2. Hold X through 1.0 kohm in the bench, as a tighter S2 budget that the
+   transfer cell already meets at all eight corners (0.965 kohm at
+   ss_cold_bcs). With the first step this gives at most 47 mV at seven
+   corners and 57 mV at ss_hot_low.
+3. Make the slow leg a current source so that the ramp is linear and does
+   not stall in the triode region at ss_hot_low. X then sits at the hold
+   resistance times the leg current, with nothing left for the strong leg.
+   For 1 V on 768 fF in 25 to 31 ns, the current is 25 to 31 uA, which gives
+   25 to 31 mV at 1.0 kohm. This is an estimate and was not simulated.
+
+Until the driver is mended, keep the row: it is the case that shows the fault
+at tt, ff_hot and the crossed corners.
+
+The switches bench's oxide figure has no margin
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+switch_oxide on the switches bench reads 1.32003 to 1.32124 V at ss_cold,
+ff_hot, ss_cold_high, ss_hot_low and ff_hot_wcs, against 1.32 V. Two things
+set it:
+
+- At a 1.08 V supply the largest term is X against the open S2 gate at VSS.
+  The bench places X at 1.32 V through charge division on purpose, and it
+  lands 0.04 mV above.
+- At a 1.32 V supply the largest term is the bootstrap's P1 node at VDD
+  against its B node, which follows the 0 V input and sits 1.2 mV below VSS
+  while Cs charges through S1 (ss_cold_high). Any gate at VDD over a node at
+  VSS already reaches the bound.
+
+No node goes more than 1.3 mV beyond 1.32 V, so the bench needs the change,
+not the cells. The sign-off configuration's own row switch_oxide reads the
+conv bench instead, which was not run here. Its oxide figure should compare only the
+boosted nodes (the gates of S1 and S2 and the boost capacitors) with 1.32 V,
+and the X levels that its stimulus sets should be checked against the X range
+of the TIMESAR architecture (Full scale and levels) rather than as an oxide
+stress.
+
+Other observations
+------------------
+
+The signoff run notes that the operating points of the switches and offset
+benches converged only through ngspice's transient fallback, at every crossed
+corner. The offset bench starts with PHI1 and PHI2 low, so X and Y float at
+the operating point, and the switches bench says so in its own comments.
+
+Rows met with less than 5 % to spare: comparator_decision_cm06 at ss_cold
+(23.77 ns against 23.8 ns) and comparator_input_cap at ff_hot_wcs (19.27 fF
+against 20 fF, and 19.46 fF from the comparator bench at ff_hot).
