@@ -4,15 +4,16 @@ Design review findings
 The plan was reviewed before any design work by readers who had only the
 specification and the plan. They worked concrete cases through it and
 reported the faults below (R1 to R8). A second reading of the plan added
-three more cases (S1 to S3). Each finding keeps its failing case, its
-severity, the fix, and the run that now covers it with the figure it gave.
+three more cases (S1 to S3), and a reading of the first landing, with its
+benches and CI, added five (V1 to V5). Each finding keeps its failing case,
+its severity, the fix, and the row or test that now covers it with the figure
+it gave.
 
-All figures come from the schematic (no layout is extracted yet) and from
-`signoff sim` runs of this project's benches: the whole macro in the conv,
-wakeup and power benches, and single blocks in the others. Corners are the
-locked tt, ss_cold and ff_hot. The whole-macro runs were made while their
-decks set xtrtol=3, which the decks no longer do (Design failures, 'Relaxed
-truncation stopped the benches').
+Unless a row says otherwise, every figure below comes from the CI run of
+record (README, Verification), that is `signoff run` on the committed
+configurations. The capacitor array in those runs is the extracted layout,
+and every other block is the schematic. Corners are the locked tt, ss_cold
+and ff_hot, given in that order.
 
 Findings
 --------
@@ -33,8 +34,9 @@ Findings
      - Breaks the SNDR row
      - The p-side dummy unit is bit 0, tried with the decision on bit 1 and
        held with the LSB code. The n-side unit is a fixed dummy.
-     - conv bench, ramp of 0.5 LSB steps through zero: missing_codes = 0 at
-       tt, ss_cold and ff_hot. The model's SNDR is not built yet.
+     - Row missing_codes on the ramp bench (twelve steps of 0.5 LSB through
+       zero): 0 at every corner. A copy without XCP0 gave 2 missing codes
+       at tt and missed the row. The model's SNDR is not built yet.
    * - R2
      - The power-down synchroniser and clock gate were clocked in power-down
        and drew 1.24 uA at 1.2 V, over the 1 uA row.
@@ -42,58 +44,55 @@ Findings
      - PD gates CLK with a plain gate and resets the controller
        asynchronously. Release goes through a two-flop synchroniser held in
        reset by PD.
-     - power bench, tt: pd_ua = 0.057 uA, of which the controller takes
-       0.048 uA (OpenSTA on the synthesised netlist, 2 us of power-down with
-       CLK running).
+     - Row pd_current: PD_UA uA at tt, of which the controller takes
+       PD_CTRL_UA uA (OpenSTA on the synthesised netlist, 2 us of power-down
+       with CLK running).
    * - R3
      - Bit 9's compensation move in cycle 4, onto X held through a 4 kohm
        S2, pushed the floating Y to -0.4 V and 1.5 V at +0.95 FS.
      - Costs margin, risks the conversion rows and SFDR
-     - S2 below 1.5 kohm, and a slow leg on bit 9 selected by D9SLOW. D9SLOW
-       now runs from mid-cycle 3 to mid-cycle 4, so the strong leg settles
-       bit 9 before X floats.
-     - conv bench, Y in cycle 4 over every conversion: y_min_v = -0.011 V
-       and y_max_v = 0.962 V at tt, 0.021 V and 0.967 V at ss_cold, -0.013 V
-       and 0.955 V at ff_hot.
+     - S2 below 1.5 kohm, and a slow leg on bit 9 selected by D9SLOW from
+       mid-cycle 3 to mid-cycle 4, so the strong leg settles bit 9 before X
+       floats.
+     - Rows y_low and y_high, the levels Y holds for 5 ns in every cycle in
+       which it floats: Y_RANGE.
    * - R4
      - X carries Y - VIN and reached -0.18 V with VCM at 0.5 V, so the off S2
        conducted from VCM near the signal peaks.
      - Costs margin, risks SFDR at ff_hot
      - VCM moved to 0.60 V. The S2 leakage bound of 0.3 nA at X = -0.12 V is
        not met (51 nA at ff_hot) and is an open item.
-     - conv bench: x_min_v = -0.134 V at tt, -0.075 V at ss_cold, -0.132 V
-       at ff_hot. switches bench: leak2_na = 51.3 nA at ff_hot.
+     - Rows x_low and x_high, the levels X holds for 5 ns while converting:
+       X_RANGE.
    * - R5
      - The gain budget left out CY loading X through Cs, so the benches' full
        scale was above the real one.
      - Costs margin
      - The full formula, 3 fF units, g >= 0.925 and a nominal full scale of
        0.92 V.
-     - conv bench: fs_v = 0.957 V at tt, 0.961 V at ss_cold, 0.950 V at
-       ff_hot (g from 0.950 to 0.961).
+     - Row full_scale (fs_v at least 0.925 V): FS_V. The array alone gives
+       g = G_ARRAY (ratio bench of the cap_array configuration).
    * - R6
      - An NMOS input pair could not meet both 3 mV of offset and 20 fF of
        input capacitance.
      - Breaks or nearly breaks the offset row
      - PMOS input pair, 5 um by 0.3 um.
-     - offset bench, 20 seeds at tt: sigma of vos_mv = 3.11 mV (row 4 mV,
-       stretch 2.5 mV missed), cin_ff = 18.7 fF.
+     - Row offset, 20 seeds at tt: sigma OFFSET_SIGMA mV (the stretch row of
+       2.5 mV is missed), cin_ff = CIN_FF fF.
    * - R7
      - The track settling budget ignored S2 in series with the input switch.
      - Costs margin
      - tau = (Ron1 + Ron2) * Cs + Ron2 * CX <= 10 ns, with S1 below
        2.5 kohm and S2 below 1.5 kohm.
-     - conv bench, first sample after each DC step against the settled one:
-       track_err_lsb = 0.060 at ss_cold. switches bench at ss_cold: Ron1 =
-       1.88 kohm, Ron2 = 0.89 kohm, tau = 7.0 ns.
+     - Row track_error, the sampled charge of the first conversion after
+       each DC step (up to 1.9 FS) against the last: TRACK_ERR LSB.
    * - R8
      - At every track start the boosted S2 gate met X near 0.05 V, so the
        oxide saw 1.78 V.
      - Oxide stress, no row
      - PHI2 drives the gate to VDD in cycle 0 and PHI2BOOST boosts it only
        from cycle 1.
-     - conv bench, own row switch_oxide (at most 1.32 V held for 5 ns):
-       oxide_max_v = 1.250 V at tt, 1.272 V at ss_cold, 1.245 V at ff_hot.
+     - Row switch_oxide (at most 1.32 V held for 5 ns): OXIDE_V.
    * - S1
      - CLKC falls at the rising CLK edge where the controller captures OUTP
        and OUTN. If the comparator reset arrives before the capture flops'
@@ -102,8 +101,10 @@ Findings
      - An SR latch after the comparator holds each decision through the
        reset until the next decision. The hold check of OUTP and OUTN as a
        path from CLKC through the comparator waits for the flow.
-     - comparator bench: hold_ok = 1 at tt, ss_cold and ff_hot. The flow
-       constraint is an open item (hold_constraint).
+     - Row decision_hold on the comparator bench: hold_ok = 1 at every
+       corner. A copy whose SR latch lost its cross-coupling gave no
+       decision times and failed the row. The flow constraint is an open
+       item (hold_constraint).
    * - S2
      - After a long power-down X has leaked to VSS, and the plan left PHI2 low
        during the 40-cycle wait, so the first track had to lift both X nodes
@@ -114,23 +115,73 @@ Findings
        discharged. The boost capacitors of both switch cells are recharged
        through static devices while PHI1 and PHI2 are low, so they stay
        charged through any power-down.
-     - wakeup bench: wake_err_lsb = 0, 0.625 and 0 LSB and wake_us =
-       3.58 us at tt, ss_cold and ff_hot, for the release from the
-       discharged state and a release after a conversion abandoned by PD
-       (pd_codes = 0).
+     - Rows wakeup_error and wakeup_time: WAKE_ERR LSB and WAKE_US us, for
+       the release from the discharged state and a release after a
+       conversion abandoned by PD. Row pd_codes: 0.
    * - S3
      - The transfer cell had no PHI2BOOST port, so the boost could come a
        cycle early, and oxide_max_v had no limit.
      - Oxide stress
      - PHI2BOOST is a port of the transfer cell and of the top level, and
        the boost is gated inside the cell by PHI2 and PHI2BOOST together.
-       oxide_max_v has its own row, at most 1.32 V held for 5 ns.
      - As R8.
+   * - V1
+     - CI's simulations took about 270 core-minutes and 37.6 minutes on
+       8 cores, with the conversion bench at 24 to 29 minutes a run against
+       a 30-minute time-out. A 2-core machine would pass 120 minutes.
+     - Breaks the CI budget
+     - Two conversions a DC point instead of six, the ramp in a bench of its
+       own at the three corners only, and the default truncation tolerance
+       kept after relaxed ones stopped runs (Design failures, 'The sign-off
+       simulations did not fit the CI budget').
+     - The CI run of record: CI_CORE_MIN core-minutes of simulation and
+       CI_WALL minutes on 8 cores, every bench at least 1.5 times inside its
+       time-out (README, Verification).
+   * - V2
+     - The figures that covered R1, R3, R4, R5, R7, S1 and S2 were printed
+       without rows. Without XCP0 every odd code went missing, yet CI
+       passed.
+     - Misleading measurement
+     - Own rows missing_codes, pd_codes, track_error, full_scale, top_share,
+       x_low, x_high, y_low, y_high and decision_hold. X and Y are judged by
+       the level held for 5 ns, because 1 ns switching glitches say nothing
+       of leakage, junctions or oxide.
+     - The rows above. The copy without XCP0 missed missing_codes.
+   * - V3
+     - With CLKC held low or a stuck latch the bisection walked to one end,
+       every seed read the same trip point, and sigma was 0.
+     - Misleading measurement
+     - A run fails unless both decisions occur, the trip point lies within
+       15 mV, the outputs are complementary rails and the latch nodes have
+       split the same way in every decision.
+     - A copy with CLKC held low, which still found a trip point of -8.8 mV
+       through the SR latch's operating point, stopped with 'no valid trip
+       point'.
+   * - V4
+     - The DC points were scaled from 0.92 V while full scale was 0.950 to
+       0.961 V, so the top point sat at 0.91 FS.
+     - Misleading measurement
+     - The DC points are scaled from 0.955 V, above every measured full
+       scale, and the share reached is a figure.
+     - Row top_share (at least 0.95): TOP_SHARE.
+   * - V5
+     - A reset or PD pulse too short for some flops could clear awake and
+       leave running set, so CMPD stayed high while DVALID kept coming. The
+       compensation state and bit 9 were two captures of one decision.
+     - Breaks silicon after a glitch
+     - Every flop takes the synchroniser's output as its reset, CMPD is
+       written low in the running branch, and c and the stored LSB code are
+       copied from the DAC flops in cycle 5.
+     - `make rtl-test` (Icarus, run by `make check`): forced partial resets,
+       PD pulses at 8 phases in 10 cycles and forced splits, 113864 checks
+       and no failure. The RTL before the fix failed 1736 of them.
 
 Changes since the review
 ------------------------
 
-Three changes after the review touch the plan: D9SLOW moved to falling-edge
-timing (R3), the controller tracks during the end of the wake-up wait (S2),
-and every DAC plate driver is sized for one time constant (see the design
-failures). They have not had a review of their own yet.
+These changes touch the plan and have not had a review of their own: D9SLOW
+moved to falling-edge timing (R3), the controller tracks during the end of
+the wake-up wait (S2), every DAC plate driver is sized for one time constant
+on its plate and the extracted wiring of the drawn array, the drawn array
+places one bit a row with shields between rows, and the ramp moved into a
+bench of its own.

@@ -73,6 +73,91 @@ ngspice drops trtol to 1 when XSPICE devices are present. Setting it back to
 but mismatch sample 1 of the conv bench at tt stopped the same way at 33.6
 us, during the bit 0 decision of a conversion. The same deck ran through with
 the default, and failed again with xtrtol=3 plus itl4=40 or rshunt=1e12, so
+
+The sign-off simulations did not fit the CI budget
+--------------------------------------------------
+
+The first CI run spent about 270 core-minutes in simulation and 37.6 minutes
+on 8 cores, and a rerun with one more job on the machine timed out in the
+conversion bench. The budget is 150 core-minutes and 30 minutes. Six
+settings were measured on a 12.7 us whole-macro deck at tt (ten conversions
+of a 0.9 FS sine, four runs sharing the machine), all with the same codes
+unless noted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Run time
+     - Time points
+   * - gear, default truncation (trtol 1 with XSPICE)
+     - 224 s
+     - 44277
+   * - trap
+     - 172 s
+     - 34779
+   * - gear, xtrtol=4
+     - 135 s
+     - 30738
+   * - gear, xtrtol=7
+     - 141 s
+     - 26732
+   * - trap, xtrtol=7
+     - 379 s
+     - 21750
+   * - gear, xtrtol=7, 20 ns largest step
+     - 123 s (two codes moved by 1 LSB)
+     - 24036
+
+Trap with a relaxed tolerance took fewer points but more Newton iterations.
+On the whole conversion deck (then 40 conversions, tt, schematic array) the
+default took 851 s, xtrtol=4 643 s and xtrtol=7 595 s, with the same figures
+to four digits. Almost all of the time sits in the first 5 ns after each
+clock edge (DAC plates and comparator reset) and after CLKC rises
+(regeneration). xtrtol=7 then stopped the power bench at tt with 'timestep
+too small' at 9.48 us, as the comparator latch began to regenerate. xtrtol=4
+and xtrtol=5 ran through that point, but xtrtol=4 stopped the conversion
+bench at ss_cold at 12.55 us, again in a decision, and ran through once the
+DC points moved by 2 %. A relaxed tolerance fails at points that no bench
+can foresee, so the decks keep the default and the time was found elsewhere.
+
+Every DC point now has two conversions instead of six, and every code enters
+the line fit, because a user reads the first code after a step too. The ramp
+through zero moved into a bench of its own (ramp), which runs at the three
+corners only, so the five mismatch samples of the conversion bench no longer
+convert it. The ramp's first conversion after wake-up is not judged, because
+the stored LSB code is cleared there. At ff_hot that first code came 1.5 LSB
+below its neighbours (-4 before -2), which left code -3 out of the ramp,
+while the wake-up rows judge the first code against its settled value.
+
+An unclocked comparator passed the offset bench
+-----------------------------------------------
+
+With CLKC held low in a copy of the offset bench, the bisection still found a
+trip point, at -8.8 mV, with both outcomes and complementary outputs, because
+the SR latch settles at its operating point according to tiny input-dependent
+currents. The bench now also requires the latch nodes LP and LN to have split
+by 80 % of the supply, in the direction of the output, in every run. The same
+copy then stops the run ("no valid trip point, 5 up and 5 down decisions, 10
+not latched").
+
+The first drawn array loaded the small plate drivers
+----------------------------------------------------
+
+The first layout interleaved the bits cell by cell and ran their bottom-plate
+buses beside and over one another. Extracted, bit 4's plate carried 117 fF of
+wiring on its own 24 fF, bit 1 41 fF on 3 fF, and BN8 and BN9 coupled by
+220 fF. The plate drivers, sized for about 1 ns on their plates alone, then
+moved at very different speeds. The whole macro missed a code on the ramp at
+every corner, held X at 1.377 V for more than 5 ns at ss_cold and at -0.124 V
+at ff_hot (conv bench, extracted). The second layout gives every quadrant row
+one bit with a Metal5 VSS shield between rows, routes the big bits round the
+array and the small bits in a shielded band, and keeps every pair of
+bottom-plate nets under 1.9 fF. The wiring is now 5 to 15 fF on the small bits
+and 15 % of the plate on bit 9, and every plate driver is sized for about
+1 ns on its plate and its extracted wiring together.
+
+
 the decks keep ngspice's default and pay the run time.
 
 S2 leaks far more than the plan allows at ff_hot
@@ -111,3 +196,15 @@ The block designs met these on the way (schematic, block benches):
   is now taken from REFP and the divider tap set to 7/11.
 - Transfer switch: the per-side track error was 0.13 LSB at ss_cold with a
   1.2 um S2 and a 200 fF boost capacitor; S2 is now 1.6 um with 300 fF.
+- Capacitor array: the flying-capacitor bottom plates sat 0.3 um from the
+  ring's Metal5, and rule M5.f asks for 0.6 um beside plates wider than 5 um;
+  the ring moved 0.75 um away.
+- Capacitor array: cells beside the flying capacitors coupled 0.73 fF more to
+  X than the others, so bit 6 read 0.55 fF a cell against 0.35; a VSS shield
+  now stands between them.
+- Capacitor array: lanes 1.2 um from the X plates raised bit 6's ratio error
+  to 0.40 LSB, and p lanes crossed XP three times where n lanes crossed XN
+  once; the X plates keep 4 um from the lanes and every lane crosses its own X
+  once.
+- Capacitor array: the outermost row has a neighbouring strip on one side
+  only, so its cells were 0.018 fF light; its strip is 0.3 um wider.
