@@ -13,8 +13,8 @@ from analysis.report import bench_arguments, print_figures
 CLOCK = 62.5e-9
 DC_POINTS = 6
 DC_CONVERSIONS = 2
-SINE_SAMPLES = 16
-SINE_CYCLES = 1
+SINE_SAMPLES = 12
+SINE_PERIOD = 16
 HOLD_TIME = 5e-9
 FLOAT_WINDOW = 13 * CLOCK - 5e-9
 BITS = [f"dout{bit}" for bit in range(10, -1, -1)]
@@ -66,7 +66,7 @@ def figures(table, instants, values, inputs):
     # Sine fit at the known frequency
     first = DC_POINTS * DC_CONVERSIONS
     sine = slice(first, first + SINE_SAMPLES)
-    frequency = SINE_CYCLES / (SINE_SAMPLES * 16 * CLOCK)
+    frequency = 1 / (SINE_PERIOD * 16 * CLOCK)
     _, _, _, sine_residuals = fits.sine_fit(instants[sine], values[sine], frequency)
     result["sine_err_lsb"] = fits.worst(sine_residuals)
     sine_codes = values[sine]

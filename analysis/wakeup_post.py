@@ -10,8 +10,8 @@ from analysis import waves
 from analysis.conv_post import BITS
 from analysis.report import bench_arguments, print_figures
 
-FIRST_SETTLED = 12
-LAST_SETTLED = 19
+FIRST_SETTLED = 8
+LAST_SETTLED = 11
 
 
 def releases(folder):

@@ -73,7 +73,7 @@ set high = 16
 let ups = 0
 let downs = 0
 let unsettled = 0
-repeat 10
+repeat 9
   let middle = 0.5*($low + $high)
   let trim = 1e-3*middle
   alter vtrim dc = $&trim

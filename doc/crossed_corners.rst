@@ -58,30 +58,34 @@ Running the benches
 ``make crossed`` runs ``signoff run corners/crossed.toml``. The configuration
 lies outside signoff/, so CI never runs it. It holds the five corners and
 includes corners/blocks.toml, which lists the block benches and their rows.
-A whole run takes about 6 minutes on 2 cores (11 core-minutes), and today it
-ends in SIGNOFF FAIL because of the two rows under Failures.
+A whole run takes about 6 minutes (344 s for the benches in the last run),
+and it ends in SIGNOFF FAIL with 17 of 19 rows met. The two rows that fail are
+described under Failures.
 
 corners/locked.toml gives the same benches and rows at tt, ss_cold and
-ff_hot, so that you can run the DAC driver bench, which the sign-off
-configuration does not list, at those corners::
+ff_hot. ``signoff run corners/locked.toml`` runs them all, and it also ends in
+SIGNOFF FAIL with 17 of 19 rows met, on the same two rows. You can run a
+single bench at one of those corners as well, for example the DAC driver
+bench, which the sign-off configuration does not list::
 
     signoff sim corners/locked.toml dac_settle --corner tt
 
-Every figure on this page comes from the schematic (no layout is extracted)
-with nominal devices, simulated in ngspice 45 with the kit's models. The
-capacitor array is the schematic of the drawn array (4-unit cells for bits 9
-to 3). The crossed-corner figures come from ``make crossed``. The sign-off
-corner figures come from ``signoff sim signoff/timesar.toml BENCH --corner C``
-for switches, comparator, cmbuf_loop and cmbuf_start, from the same command
-with ``--samples 0`` for offset (nominal devices, one bisection), and from
-``signoff sim corners/locked.toml dac_settle --corner C``.
+Every figure on this page was simulated in ngspice 45 with the kit's models
+and nominal devices. The capacitor array is the extracted layout of the drawn
+array (4-unit cells for bits 9 to 3) in every bench that lists it, which are
+dac_settle and offset, because corners/blocks.toml gives cap_array its layout.
+The other blocks (bootstrap, transfer, comparator, cm_buffer and dac_driver)
+are simulated from their schematics, and no other layout is extracted. The
+crossed-corner figures come from ``make crossed`` and the sign-off corner
+figures from ``signoff run corners/locked.toml``, both run on the same
+sources. The offset bench makes one bisection at each corner.
 
 DAC driver bench
 ----------------
 
-benches/dac_settle.sp drives cap_array from dac_driver, with the comparator's
-input (20 fF) and the wire estimate on Y, and the reference fed through 10 ohm
-with the top level's 10 pF decoupling. It makes two runs.
+benches/dac_settle.sp drives the extracted cap_array from dac_driver, with
+the comparator's input (20 fF) and the wire estimate on Y, and the reference
+fed through 10 ohm with the top level's 10 pF decoupling. It makes two runs.
 
 In the first run X is held at VCM through 1.5 kohm a side, the largest S2
 resistance of the budget, behind 1 kohm of buffer impedance. Bit 9 makes both
@@ -100,8 +104,10 @@ input's midpoint until the differential Y stays within 0.1 LSB of its final
 value. The LSB is bit 9's step on Y divided by 512, and that step is printed
 as the full scale (fs_v, which is g times VREF). A bit that never leaves the
 tolerance, or a window that ends outside it, prints no settling time, so its
-row fails. Every binary weight came out within 0.02 LSB of its ideal value at
-all eight corners.
+row fails. The bench also prints each bit's weight in LSB. Bits 8, 7 and 5
+to 3 came within 0.03 LSB of their binary weights at all eight corners, and
+the bits that came out heavier are given under Results. No row judges the
+weights.
 
 Rows
 ----
@@ -349,9 +355,8 @@ Input and transfer switches (switches bench)
      - 22.6
 
 The highest S1 and S2 resistances occur at ss_cold_bcs, a crossed corner,
-because the boost capacitors are smallest at bcs and lift the gates least (the
-held-on S1 gate sat 22 mV lower than at ss_cold). Both stay inside their
-budgets. S2's off leakage at ff_hot_low and ff_hot_wcs
+because the boost capacitors are smallest at bcs and lift the gates least.
+Both stay inside their budgets. S2's off leakage at ff_hot_low and ff_hot_wcs
 equals that at ff_hot (51 nA), which stands in the open items.
 
 Comparator (comparator bench)
@@ -502,7 +507,7 @@ Comparator (comparator bench)
      - 2.76
 
 The decision at 0.6 V common mode is slowest at ss_cold, a sign-off corner,
-with 0.03 ns to spare. Among the crossed corners ss_cold_bcs comes closest
+with 0.035 ns to spare. Among the crossed corners ss_cold_bcs comes closest
 (21.5 ns).
 
 Comparator with its loads (offset bench)
@@ -534,13 +539,13 @@ Comparator with its loads (offset bench)
    * - Input capacitance with loads (fF)
      - <= 20
      - 18.62
-     - 16.74
+     - 16.73
      - 19.19
-     - 18.74
-     - 15.71
-     - 18.53
-     - 17.10
-     - 19.27
+     - 18.65
+     - 15.65
+     - 18.47
+     - 17.06
+     - 19.18
 
 The bisection decided both ways at every corner (0 mV gave 0, and 8 mV gave
 1).
@@ -687,189 +692,236 @@ DAC drivers with the array (dac_settle bench)
      - ff_hot_wcs
    * - Slowest bit to 0.1 LSB (ns)
      - <= 20
-     - 10.10
+     - 6.90
      - 10.40
-     - 10.05
-     - 9.55
-     - 13.90
-     - 10.45
-     - 8.60
-     - 10.70
+     - 5.15
+     - 9.95
+     - 11.25
+     - 7.30
+     - 8.95
+     - 6.05
    * - Bit 9 (ns)
      -
-     - 6.20
-     - 9.15
-     - 5.25
-     - 6.95
-     - 10.15
-     - 6.45
-     - 7.65
-     - 6.20
+     - 6.05
+     - 9.00
+     - 4.95
+     - 6.75
+     - 9.70
+     - 6.15
+     - 7.75
+     - 5.70
    * - Bit 8 (ns)
      -
-     - 6.40
+     - 6.55
      - 10.40
-     - 4.70
+     - 5.15
      - 7.90
-     - 11.10
-     - 6.80
-     - 8.60
-     - 5.75
+     - 11.25
+     - 7.30
+     - 8.95
+     - 6.05
    * - Bit 7 (ns)
      -
-     - 5.00
-     - 6.95
-     - 4.25
-     - 7.80
-     - 8.40
-     - 5.45
-     - 5.85
-     - 5.05
+     - 5.30
+     - 7.55
+     - 3.30
+     - 7.90
+     - 7.85
+     - 4.30
+     - 6.70
+     - 3.65
    * - Bit 6 (ns)
      -
-     - 5.75
-     - 8.25
-     - 3.50
-     - 8.80
-     - 8.35
-     - 4.35
-     - 6.85
-     - 4.15
+     - 6.90
+     - 9.50
+     - 4.45
+     - 9.95
+     - 9.50
+     - 3.70
+     - 8.20
+     - 5.15
    * - Bit 5 (ns)
      -
-     - 3.70
-     - 6.15
-     - 3.40
-     - 4.45
-     - 5.50
-     - 2.90
-     - 5.15
-     - 4.05
+     - 4.70
+     - 6.55
+     - 2.65
+     - 5.85
+     - 6.90
+     - 4.20
+     - 5.65
+     - 3.85
    * - Bit 4 (ns)
      -
-     - 3.80
-     - 5.15
-     - 3.85
-     - 3.80
-     - 5.60
-     - 3.40
-     - 4.35
-     - 4.55
+     - 3.95
+     - 5.45
+     - 3.95
+     - 4.15
+     - 5.45
+     - 3.45
+     - 4.65
+     - 4.25
    * - Bit 3 (ns)
      -
-     - 3.85
-     - 4.50
-     - 4.00
-     - 3.70
-     - 5.80
-     - 3.70
-     - 3.80
-     - 4.60
+     - 3.55
+     - 4.65
+     - 3.75
+     - 3.50
+     - 5.10
+     - 3.40
+     - 3.95
+     - 4.05
    * - Bit 2 (ns)
      -
-     - 5.40
-     - 4.60
-     - 5.65
-     - 5.20
-     - 7.85
-     - 5.50
-     - 4.25
-     - 6.20
+     - 3.20
+     - 4.10
+     - 3.35
+     - 3.10
+     - 4.45
+     - 3.15
+     - 2.85
+     - 3.25
    * - Bit 1 (ns)
      -
-     - 10.10
-     - 8.95
-     - 10.05
-     - 9.55
-     - 13.90
-     - 10.45
-     - 8.55
-     - 10.70
+     - 3.80
+     - 3.25
+     - 4.05
+     - 3.70
+     - 5.30
+     - 3.85
+     - 3.35
+     - 4.00
    * - Bit 0 (ns)
      -
-     - 9.60
-     - 8.15
-     - 9.25
-     - 9.20
-     - 12.70
-     - 9.10
-     - 7.75
-     - 9.90
+     - 3.55
+     - 3.05
+     - 3.75
+     - 3.45
+     - 4.85
+     - 3.35
+     - 3.05
+     - 3.75
    * - X excursion in cycle 4 (mV)
-     - < 50
-     - **74.7**
-     - 46.8
-     - **90.6**
-     - **78.9**
-     - **67.9**
-     - **64.4**
-     - 43.8
-     - **90.8**
+     - <= 50
+     - **67.4**
+     - **62.3**
+     - **81.8**
+     - **72.5**
+     - **82.0**
+     - **57.6**
+     - 38.8
+     - **83.4**
    * - of it on the slow leg (mV)
      -
-     - 74.7
-     - 43.9
-     - 90.6
-     - 78.9
-     - 38.1
-     - 64.4
-     - 43.8
-     - 90.8
+     - 67.4
+     - 39.7
+     - 81.8
+     - 71.6
+     - 34.5
+     - 57.6
+     - 38.8
+     - 83.4
    * - of it after the strong leg returns (mV)
      -
-     - 36.0
-     - 46.8
-     - 18.1
-     - 57.1
-     - 67.9
-     - 15.8
-     - 24.5
-     - 35.4
+     - 50.1
+     - 62.3
+     - 28.2
+     - 72.5
+     - 82.0
+     - 25.4
+     - 38.4
+     - 48.0
    * - Plate move made by the slow leg (%)
      -
-     - 93.1
-     - 87.9
-     - 96.9
-     - 88.6
-     - 81.3
-     - 97.0
-     - 94.0
-     - 93.8
+     - 88.7
+     - 81.9
+     - 94.5
+     - 82.6
+     - 74.5
+     - 94.5
+     - 89.2
+     - 90.4
    * - X left at release (LSB)
      - <= 0.1
-     - 0.0042
+     - 0.0054
+     - 0.0116
+     - 0.0058
+     - 0.0123
+     - 0.0267
+     - 0.0033
+     - 0.0040
      - 0.0055
-     - 0.0031
-     - 0.0084
-     - 0.0161
-     - 0.0015
-     - 0.0029
-     - 0.0038
    * - Full scale, bit 9 step (V)
      - >= 0.925
-     - 0.9714
-     - 0.9719
-     - 0.9707
-     - 0.9719
-     - 0.9719
-     - 0.9707
-     - 0.9708
-     - 0.9719
+     - 0.9303
+     - 0.9342
+     - 0.9256
+     - 0.9342
+     - 0.9342
+     - 0.9256
+     - 0.9256
+     - 0.9342
+   * - Weight error, bit 6 (LSB)
+     -
+     - +0.280
+     - +0.256
+     - +0.308
+     - +0.256
+     - +0.255
+     - +0.308
+     - +0.310
+     - +0.254
+   * - Weight error, bit 2 (LSB)
+     -
+     - +0.209
+     - +0.178
+     - +0.245
+     - +0.178
+     - +0.178
+     - +0.245
+     - +0.246
+     - +0.177
+   * - Weight error, bit 1 (LSB)
+     -
+     - +0.122
+     - +0.105
+     - +0.141
+     - +0.105
+     - +0.105
+     - +0.141
+     - +0.142
+     - +0.104
+   * - Weight error, bit 0 (LSB)
+     -
+     - +0.043
+     - +0.036
+     - +0.051
+     - +0.036
+     - +0.036
+     - +0.051
+     - +0.051
+     - +0.035
+
+Every bit settles within 0.1 LSB in 11.25 ns or less, and the slowest is bit
+8 at ss_hot_low. The full scale meets g >= 0.925 at every corner, with 0.6 mV
+to spare at the three corners with bcs passives (ff_hot, ff_hot_low and
+ss_cold_bcs). A weight error is the bit's step on Y less its binary weight,
+both in LSB of this bench.
 
 Failures
 --------
 
-Two rows failed. The first is a fault of the DAC driver that the sign-off
-corners show as well. The second is a bound with no margin in the switches
-bench.
+Both runs end in SIGNOFF FAIL with 17 of 19 rows met, and the same two rows
+fail in both. The first is a fault of the DAC driver that the sign-off corners
+show as well. The second is a bound with no margin in the switches bench.
 
 X moves too far during the compensation move
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-dac_compensation_x fails at tt (74.7 mV) and ff_hot (90.6 mV), and at four of
-the five crossed corners: ss_cold_high 78.9 mV, ss_hot_low 67.9 mV,
-ff_hot_low 64.4 mV and ff_hot_wcs 90.8 mV. Only ss_cold (46.9 mV) and
-ss_cold_bcs (43.8 mV) meet the 50 mV budget.
+dac_compensation_x fails at all three sign-off corners, tt (67.4 mV), ss_cold
+(62.3 mV) and ff_hot (81.8 mV), and at four of the five crossed corners:
+ss_cold_high 72.5 mV, ss_hot_low 82.0 mV, ff_hot_low 57.6 mV and ff_hot_wcs
+83.4 mV. The worst is ff_hot_wcs, with ss_hot_low close behind. Only
+ss_cold_bcs (38.8 mV) meets the 50 mV budget.
 
 The slow leg of bit 9 is a saturated MOS, so the plate starts with its
 largest slope and slows down in the triode region. While X is held, it sits
@@ -877,142 +929,100 @@ away from VCM by about the hold resistance times the plate current, and with
 1.5 kohm and 768 fF that is 1.15 mV for every mV/ns of slope. A 1 V move must
 therefore take at least 23 ns at a constant slope, and it must be nearly done
 by mid-cycle 4 (31.25 ns), because whatever remains is finished by the strong
-leg in about 1 ns and kicks X again. The leg's current spreads more than that
-window allows:
+leg in about 1 ns and kicks X again. The slow legs were not re-sized with the
+strong legs (4.6 um and 1.4 um), so they now also drive about 118 fF of
+extracted wiring on each bit 9 plate and leave more of the move to the strong
+legs. The leg's current spreads more than the window allows:
 
 - The slow-leg NMOS takes its gate from VDD, while the PMOS sees only REFP
   (1.0 V). At 1.32 V (ff_hot, ff_hot_wcs, ss_cold_high) and at tt the falling
-  plate is fastest, and its start gives X 75 to 91 mV (x_slow_mv).
-- At ss_hot_low both legs are weak and make only 81 % of the move by
-  mid-cycle 4, and the strong leg's return gives X 68 mV (x_strong_mv).
+  plate is fastest, and its start gives X 67 to 83 mV (x_slow_mv). The slow
+  part also sets the figure at ff_hot_low (57.6 mV).
+- At the ss corners with wcs passives (ss_cold, ss_hot_low, ss_cold_high) the
+  slow legs make only 75 to 83 % of the move by mid-cycle 4, and the strong
+  leg's return gives X 62 to 82 mV (x_strong_mv). It is largest at ss_hot_low,
+  where the share is lowest (74.5 %). At tt the strong leg's part alone is
+  50.1 mV.
 
-Trial runs of the bench's first run on a modified copy of the netlist, made
-outside the project, gave these excursions (mV, worst of both parts):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Variant
-     - tt
-     - ss_cold
-     - ff_hot
-     - ss_cold_high
-     - ss_hot_low
-     - ff_hot_low
-     - ss_cold_bcs
-     - ff_hot_wcs
-   * - As built, 1.5 kohm hold
-     - 74.7
-     - 46.9
-     - 90.6
-     - 78.9
-     - 67.9
-     - 64.4
-     - 43.8
-     - 90.8
-   * - As built, S2 as measured
-     - 39.5
-     - 34.6
-     - 46.7
-     - 38.4
-     - 55.3
-     - 37.3
-     - 29.1
-     - 46.0
-   * - As built, 1.0 kohm hold
-     - 55.3
-     - 37.0
-     - 68.8
-     - 58.8
-     - 57.0
-     - 46.1
-     - 30.1
-     - 69.0
-   * - REFP gate, 1.5 kohm hold
-     - 46.2
-     - 78.0
-     - 54.0
-     - 94.1
-     - 95.1
-     - 54.0
-     - 44.7
-     - 54.0
-   * - REFP gate, slow legs 1.3 times wider, 1.0 kohm hold
-     - 40.0
-     - 40.7
-     - 46.9
-     - 43.2
-     - 57.3
-     - 46.9
-     - 40.7
-     - 46.9
-   * - The same, S2 as measured
-     - 25.4
-     - 37.0
-     - 27.1
-     - 34.3
-     - 55.7
-     - 37.1
-     - 39.5
-     - 26.4
-
-"S2 as measured" holds X through ron2_kohm of the switches bench at the same
-corner. "REFP gate" drives both slow-leg NMOS gates from an inverter pair
-supplied from REFP and REFN, so that both slow legs see 1.0 V of gate drive at
-any supply. With the transfer switch as built, X stays within 50 mV at every
-corner but ss_hot_low (55 mV).
+ss_cold_high shows both causes, with 71.6 mV on the slow leg and 72.5 mV after
+the strong leg returns.
 
 The proposed fix, for the dac_driver cell:
 
-1. Drive XM9WPN and XM9WQN from an inverter pair supplied from REFP and REFN.
-   This removes the supply from the ramp rate, and at 1.5 kohm it lowers the
-   slow part from 75 to 46 mV at tt and from 91 to 54 mV at ff_hot. The
-   NMOS legs are then slower at 1.08 V, so both slow legs must be about 1.3
-   times wider (PMOS 0.65 um, NMOS 0.2 um).
+1. Drive XM9WPN and XM9WQN from an inverter pair supplied from REFP and REFN,
+   so that both slow legs see 1.0 V of gate drive at any supply. This removes
+   the supply from the ramp rate, which sets the slow part at 1.32 V and tt.
+   The NMOS legs are then slower at 1.08 V, so both slow legs must be wider.
+   About 1.3 times (PMOS 0.65 um, NMOS 0.2 um) suits the 768 fF plate alone.
+   With its 118 fF of wiring the factor is about 1.5 (PMOS 0.75 um, NMOS
+   0.22 um). The ss corners also need the slow legs to make more of the move
+   by mid-cycle 4.
 2. Hold X through 1.0 kohm in the bench, as a tighter S2 budget that the
    transfer cell already meets at all eight corners (0.965 kohm at
-   ss_cold_bcs). With the first step this gives at most 47 mV at seven
-   corners and 57 mV at ss_hot_low.
+   ss_cold_bcs).
 3. Make the slow leg a current source so that the ramp is linear and does
-   not stall in the triode region at ss_hot_low. X then sits at the hold
-   resistance times the leg current, with nothing left for the strong leg.
-   For 1 V on 768 fF in 25 to 31 ns, the current is 25 to 31 uA, which gives
-   25 to 31 mV at 1.0 kohm. This is an estimate and was not simulated.
+   not stall in the triode region at the ss corners. X then sits at the hold
+   resistance times the current through the 768 fF to X, with nothing left
+   for the strong leg. For 1 V in 25 to 31 ns the leg carries 29 to 35 uA into
+   the plate and its wiring (886 fF), of which 25 to 31 uA reaches X, which
+   gives 25 to 31 mV at 1.0 kohm. This is an estimate and was not simulated.
 
-Until the driver is mended, keep the row: it is the case that shows the fault
-at tt, ff_hot and the crossed corners.
+Steps 1 and 2 have not been simulated with the present driver and the
+extracted array. The fix for bit 9's slow leg has not been made, and the item
+stands among the open items in signoff/pending as compensation_step. Until the
+driver is mended, keep the row, because it shows the fault at the three
+sign-off corners and at four of the crossed corners.
 
 The switches bench's oxide figure has no margin
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 switch_oxide on the switches bench reads 1.32003 to 1.32124 V at ss_cold,
-ff_hot, ss_cold_high, ss_hot_low and ff_hot_wcs, against 1.32 V. Two things
-set it:
+ff_hot, ss_cold_high, ss_hot_low and ff_hot_wcs, against 1.32 V. It is worst
+at ss_cold_high among the crossed corners and at ff_hot (1.32022 V) among the
+sign-off corners. Two things set it:
 
-- At a 1.08 V supply the largest term is X against the open S2 gate at VSS.
-  The bench places X at 1.32 V through charge division on purpose, and it
-  lands 0.04 mV above.
+- At a 1.08 V supply (ss_cold, ss_hot_low) the largest term is X against the
+  open S2 gate at VSS. The bench places X at 1.32 V through charge division on
+  purpose, and it lands 0.03 to 0.04 mV above.
 - At a 1.32 V supply the largest term is the bootstrap's P1 node at VDD
   against its B node, which follows the 0 V input and sits 1.2 mV below VSS
   while Cs charges through S1 (ss_cold_high). Any gate at VDD over a node at
   VSS already reaches the bound.
 
-No node goes more than 1.3 mV beyond 1.32 V, so the bench needs the change,
+No node goes more than 1.24 mV beyond 1.32 V, so the bench needs the change,
 not the cells. The sign-off configuration's own row switch_oxide reads the
-conv bench instead, which was not run here. Its oxide figure should compare only the
-boosted nodes (the gates of S1 and S2 and the boost capacitors) with 1.32 V,
-and the X levels that its stimulus sets should be checked against the X range
-of the TIMESAR architecture (Full scale and levels) rather than as an oxide
-stress.
+conv bench instead, which was not run here. Its oxide figure should compare
+only the boosted nodes (the gates of S1 and S2 and the boost capacitors) with
+1.32 V, and the X levels that its stimulus sets should be checked against the
+X range of the TIMESAR architecture (Full scale and levels) rather than as an
+oxide stress. The bench has not been changed, and the item stands in
+signoff/pending as crossed_oxide.
 
 Other observations
 ------------------
 
-The signoff run notes that the operating points of the switches and offset
-benches converged only through ngspice's transient fallback, at every crossed
-corner. The offset bench starts with PHI1 and PHI2 low, so X and Y float at
-the operating point, and the switches bench says so in its own comments.
+Both runs note that the operating points of the switches and offset benches
+converged only through ngspice's transient fallback. The bench logs show it
+for the offset bench at every corner and for the switches bench at tt and the
+four ss corners. The offset bench starts with PHI1 and PHI2 low, so X and Y
+float at the operating point, and the switches bench says so in its own
+comments.
 
-Rows met with less than 5 % to spare: comparator_decision_cm06 at ss_cold
-(23.77 ns against 23.8 ns) and comparator_input_cap at ff_hot_wcs (19.27 fF
-against 20 fF, and 19.46 fF from the comparator bench at ff_hot).
+Rows met with less than 5 % to spare:
+
+- dac_gain at every corner, and by 0.6 mV at ff_hot, ff_hot_low and
+  ss_cold_bcs (0.9256 V against 0.925 V)
+- comparator_decision_cm06 at ss_cold (23.77 ns against 23.8 ns)
+- comparator_input_cap at ff_hot and ff_hot_wcs (19.19 and 19.18 fF against
+  20 fF, and 19.46 fF from the comparator bench at ff_hot)
+
+Result
+------
+
+At the crossed corners only dac_compensation_x and switch_oxide failed, the
+same two rows that fail at the sign-off corners. X moved by up to 83.4 mV
+(ff_hot_wcs) during bit 9's compensation move at four of the five crossed
+corners, and the switches bench's oxide figure, set by its own stimulus, read
+up to 1.24 mV over 1.32 V at three of them. Every other row, DAC settling and
+gain and all comparator and common-mode buffer rows included, was met at all
+five crossed corners.

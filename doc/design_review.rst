@@ -130,10 +130,11 @@ Findings
        8 cores, with the conversion bench at 24 to 29 minutes a run against
        a 30-minute time-out. A 2-core machine would pass 120 minutes.
      - Breaks the CI budget
-     - Two conversions a DC point instead of six, the ramp in a bench of its
-       own at the three corners only, and the default truncation tolerance
-       kept after relaxed ones stopped runs (Design failures, 'The sign-off
-       simulations did not fit the CI budget').
+     - Two conversions a DC point instead of six, 12 sine samples instead
+       of 16, the ramp in a bench of its own at the three corners only, the
+       wake-up's settled value from codes 8 to 11, and the default truncation
+       tolerance kept after relaxed ones stopped runs (Design failures, 'The
+       sign-off simulations did not fit the CI budget').
      - The CI run of record: CI_CORE_MIN core-minutes of simulation and
        CI_WALL minutes on 8 cores, every bench at least 1.5 times inside its
        time-out (README, Verification).

@@ -125,7 +125,15 @@ Every DC point now has two conversions instead of six, and every code enters
 the line fit, because a user reads the first code after a step too. The ramp
 through zero moved into a bench of its own (ramp), which runs at the three
 corners only, so the five mismatch samples of the conversion bench no longer
-convert it. The ramp's first conversion after wake-up is not judged, because
+convert it. The first CI run with these benches still took 152.6
+core-minutes, with the conversion bench at 11 to 12 minutes a run, because
+eight of them share the machine. The sine then lost four of its 16 samples
+(12 samples from 45 to 292 degrees still convert both peaks), the wake-up
+bench takes its settled value from codes 8 to 11 instead of 12 to 19, which
+spares eight conversions a run, and the offset bisection takes 9 steps of
+0.0625 mV instead of 10.
+
+The ramp's first conversion after wake-up is not judged, because
 the stored LSB code is cleared there. At ff_hot that first code came 1.5 LSB
 below its neighbours (-4 before -2), which left code -3 out of the ramp,
 while the wake-up rows judge the first code against its settled value.

@@ -14,7 +14,7 @@ def ideal_conversions(full_scale=0.92, error_at=None, error=0.0):
     levels = [-0.95, 0.95, -0.57, 0.57, -0.19, 0.19]
     inputs = [level * full_scale for level in levels for _ in range(conv_post.DC_CONVERSIONS)]
     sine_times = np.arange(conv_post.SINE_SAMPLES) * 16 * CLOCK
-    inputs += list(0.9 * full_scale * np.sin(2 * np.pi * sine_times / (conv_post.SINE_SAMPLES * 16 * CLOCK) + 0.1))
+    inputs += list(0.9 * full_scale * np.sin(2 * np.pi * sine_times / (conv_post.SINE_PERIOD * 16 * CLOCK) + 0.8))
     inputs = np.array(inputs)
     instants = np.arange(len(inputs)) * 16 * CLOCK + 1e-6
     values = np.round(inputs / full_scale * 512)
