@@ -44,8 +44,8 @@ Findings
      - PD gates CLK with a plain gate and resets the controller
        asynchronously. Release goes through a two-flop synchroniser held in
        reset by PD.
-     - Row pd_current: PD_UA uA at tt, of which the controller takes
-       PD_CTRL_UA uA (OpenSTA on the synthesised netlist, 2 us of power-down
+     - Row pd_current: 0.054 uA at tt, of which the controller takes
+       0.047 uA (OpenSTA on the synthesised netlist, 2 us of power-down
        with CLK running).
    * - R3
      - Bit 9's compensation move in cycle 4, onto X held through a 4 kohm
@@ -55,7 +55,7 @@ Findings
        mid-cycle 3 to mid-cycle 4, so the strong leg settles bit 9 before X
        floats.
      - Rows y_low and y_high, the levels Y holds for 5 ns in every cycle in
-       which it floats: Y_RANGE.
+       which it floats: -0.021 to 0.968 V at tt, 0.012 to 0.966 V at ss_cold, -0.019 to 0.970 V at ff_hot.
    * - R4
      - X carries Y - VIN and reached -0.18 V with VCM at 0.5 V, so the off S2
        conducted from VCM near the signal peaks.
@@ -63,36 +63,36 @@ Findings
      - VCM moved to 0.60 V. The S2 leakage bound of 0.3 nA at X = -0.12 V is
        not met (51 nA at ff_hot) and is an open item.
      - Rows x_low and x_high, the levels X holds for 5 ns while converting:
-       X_RANGE.
+       -0.091 to 1.280 V at tt, -0.071 to 1.291 V at ss_cold, -0.104 to 1.277 V at ff_hot.
    * - R5
      - The gain budget left out CY loading X through Cs, so the benches' full
        scale was above the real one.
      - Costs margin
      - The full formula, 3 fF units, g >= 0.925 and a nominal full scale of
        0.92 V.
-     - Row full_scale (fs_v at least 0.925 V): FS_V. The array alone gives
-       g = G_ARRAY (ratio bench of the cap_array configuration).
+     - Row full_scale (fs_v at least 0.925 V): 0.941, 0.947 and 0.935 V. The array alone gives
+       g = 0.960 at tt (ratio bench of the cap_array configuration).
    * - R6
      - An NMOS input pair could not meet both 3 mV of offset and 20 fF of
        input capacitance.
      - Breaks or nearly breaks the offset row
      - PMOS input pair, 5 um by 0.3 um.
-     - Row offset, 20 seeds at tt: sigma OFFSET_SIGMA mV (the stretch row of
-       2.5 mV is missed), cin_ff = CIN_FF fF.
+     - Row offset, 20 seeds at tt: sigma 3.65 mV (the stretch row of
+       2.5 mV is missed), cin_ff = 18.5 to 18.9 fF.
    * - R7
      - The track settling budget ignored S2 in series with the input switch.
      - Costs margin
      - tau = (Ron1 + Ron2) * Cs + Ron2 * CX <= 10 ns, with S1 below
        2.5 kohm and S2 below 1.5 kohm.
      - Row track_error, the sampled charge of the first conversion after
-       each DC step (up to 1.9 FS) against the last: TRACK_ERR LSB.
+       each DC step (up to 1.9 FS) against the last: 0.047, 0.061 and 0.006 LSB.
    * - R8
      - At every track start the boosted S2 gate met X near 0.05 V, so the
        oxide saw 1.78 V.
      - Oxide stress, no row
      - PHI2 drives the gate to VDD in cycle 0 and PHI2BOOST boosts it only
        from cycle 1.
-     - Row switch_oxide (at most 1.32 V held for 5 ns): OXIDE_V.
+     - Row switch_oxide (at most 1.32 V held for 5 ns): 1.280, 1.291 and 1.277 V.
    * - S1
      - CLKC falls at the rising CLK edge where the controller captures OUTP
        and OUTN. If the comparator reset arrives before the capture flops'
@@ -115,7 +115,7 @@ Findings
        discharged. The boost capacitors of both switch cells are recharged
        through static devices while PHI1 and PHI2 are low, so they stay
        charged through any power-down.
-     - Rows wakeup_error and wakeup_time: WAKE_ERR LSB and WAKE_US us, for
+     - Rows wakeup_error and wakeup_time: 0.5, 1.0 and 0 LSB and 3.58 us, for
        the release from the discharged state and a release after a
        conversion abandoned by PD. Row pd_codes: 0.
    * - S3
@@ -135,8 +135,8 @@ Findings
        wake-up's settled value from codes 8 to 11, and the default truncation
        tolerance kept after relaxed ones stopped runs (Design failures, 'The
        sign-off simulations did not fit the CI budget').
-     - The CI run of record: CI_CORE_MIN core-minutes of simulation and
-       CI_WALL minutes on 8 cores, every bench at least 1.5 times inside its
+     - The CI run of record: 125.7 core-minutes of simulation and
+       17.6 minutes on 8 cores, every bench at least 1.5 times inside its
        time-out (README, Verification).
    * - V2
      - The figures that covered R1, R3, R4, R5, R7, S1 and S2 were printed
@@ -164,7 +164,7 @@ Findings
      - Misleading measurement
      - The DC points are scaled from 0.955 V, above every measured full
        scale, and the share reached is a figure.
-     - Row top_share (at least 0.95): TOP_SHARE.
+     - Row top_share (at least 0.95): 0.964, 0.958 and 0.970.
    * - V5
      - A reset or PD pulse too short for some flops could clear awake and
        leave running set, so CMPD stayed high while DVALID kept coming. The
