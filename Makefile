@@ -66,7 +66,7 @@ rtl-test:
 test: venv rtl-test
 	python -m pytest -q tests
 
-# Typical conversion of DC points, a short sine and a ramp, with every code
+# Typical conversion of DC points and a short sine, with every code
 conv: all
 	signoff sim signoff/timesar.toml conv --corner tt --samples 0
 	python -m analysis.conv_post --codes build/signoff/timesar.sim.conv/spec/conv/tt

@@ -46,18 +46,6 @@ def at(time, value, instants):
     return np.interp(instants, time, value)
 
 
-def window_extremes(time, value, starts, length):
-    """Smallest and largest value inside every window [start, start + length]."""
-    lows, highs = [], []
-    for start in starts:
-        inside = (time >= start) & (time <= start + length)
-        if not inside.any():
-            raise WaveError(f"no samples in the window at {start:.6g} s")
-        lows.append(value[inside].min())
-        highs.append(value[inside].max())
-    return np.array(lows), np.array(highs)
-
-
 def sustained_max(time, value, duration, step=0.1e-9):
     """Largest level that value holds or exceeds for at least duration."""
     if duration <= 0 or step <= 0 or duration < step:

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from analysis.waves import WaveError, at, crossings, read_table, sustained_extremes, sustained_max, window_extremes
+from analysis.waves import WaveError, at, crossings, read_table, sustained_extremes, sustained_max
 
 CASES = Path(__file__).parent / "cases"
 
@@ -21,12 +21,9 @@ def test_table_and_edges():
     assert np.allclose(crossings(table["time"], table["v(b)"], 0.5, -1), [2.5e-9])
 
 
-def test_interpolation_and_windows():
+def test_interpolation():
     table = read_table(CASES / "wave_triangle.txt")
     assert np.allclose(at(table["time"], table["v(a)"], [0.25e-9, 1.5e-9]), [0.25, 0.5])
-    lows, highs = window_extremes(table["time"], table["v(a)"], [0.0, 1.0e-9], 1.0e-9)
-    assert list(lows) == [0.0, 0.0]
-    assert list(highs) == [1.0, 1.0]
     with pytest.raises(WaveError):
         at(table["time"], table["v(a)"], [5e-9])
 
