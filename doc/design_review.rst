@@ -135,8 +135,8 @@ Findings
        wake-up's settled value from codes 8 to 11, and the default truncation
        tolerance kept after relaxed ones stopped runs (Design failures, 'The
        sign-off simulations did not fit the CI budget').
-     - The CI run of record: 125.7 core-minutes of simulation and
-       17.6 minutes on 8 cores, every bench at least 1.5 times inside its
+     - The CI run of record: 128.2 core-minutes of simulation and
+       17.7 minutes on 8 cores, every bench at least 1.5 times inside its
        time-out (README, Verification).
    * - V2
      - The figures that covered R1, R3, R4, R5, R7, S1 and S2 were printed

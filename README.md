@@ -104,20 +104,20 @@ crossed corners (`make crossed`).
 `make check` runs what CI runs: the Icarus reset-pulse test of the controller
 (`make rtl-test`), the measurement tests (pytest), and `signoff run` on
 signoff/cap_array.toml and signoff/timesar.toml. The run of record was made by
-.ci/run on a clean clone with an empty HOME, on 8 cores. It took 17.6
-minutes, of which 16.7 in the sign-off's simulations, and spent
-125.7 core-minutes in simulation.
+.ci/run on a clean clone with an empty HOME, on 8 cores. It took 17.7
+minutes, of which 16.8 in the sign-off's simulations, and spent
+128.2 core-minutes in simulation.
 
 | Bench | Runs | Minutes a run | Time-out (minutes) | Core-minutes |
 |---|---|---|---|---|
-| conv | 8 (3 corners, 5 samples at tt) | 9.5 to 10.0 | 30 | 79.1 |
-| ramp | 3 | 4.1 to 4.9 | 15 | 13.2 |
-| wakeup | 3 | 4.9 to 5.7 | 20 | 15.6 |
-| power | 1 | 5.3 | 20 | 5.3 |
-| offset | 20 samples at tt | 0.3 to 0.7 | 30 | 9.9 |
-| comparator | 3 | 0.7 to 0.8 | 30 | 2.3 |
-| cmbuf_loop, cmbuf_start | 3 each | under 0.1 | 30 | 0.2 |
-| all | 44 | | | 125.7 |
+| conv | 8 (3 corners, 5 samples at tt) | 8.5 to 9.3 | 30 | 70.5 |
+| ramp | 3 | 5.3 to 5.9 | 15 | 17.0 |
+| wakeup | 3 | 6.1 to 6.8 | 20 | 19.2 |
+| power | 1 | 6.3 | 20 | 6.3 |
+| offset | 20 samples at tt | 0.3 to 0.9 | 30 | 12.3 |
+| comparator | 3 | 0.7 to 1.1 | 30 | 2.7 |
+| cmbuf_loop, cmbuf_start | 3 each | under 0.1 | 30 | 0.3 |
+| all | 44 | | | 128.2 |
 
 A run is one corner or one mismatch sample. Every run finishes at least 1.5
 times inside its time-out. The faults check plants the buffer fault
