@@ -5,13 +5,15 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 RTL := rtl/timesar_ctrl.sv rtl/timesar_cosim.sv
 COSIM := build/cosim/timesar_cosim.so
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
-LIBERTY_TYP := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
-NETLIST := build/synth/timesar_ctrl.v
-ACTIVITY := build/synth/active.vcd build/synth/powerdown.vcd
+ROUTED := build/flow/results/ihp-sg13g2/timesar_ctrl/base
+NETLIST := $(ROUTED)/6_final.v
+ACTIVITY := build/activity/active.vcd build/activity/powerdown.vcd
+ORFS := $(MAKE) --no-print-directory -C build/flow -f $(FLOW_HOME)/Makefile \
+  DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/build/flow NUM_CORES=2
 
-.PHONY: all venv cosim synth lint test conv check signoff clean
+.PHONY: all venv cosim flow activity lint test conv check signoff clean
 
-all: venv cosim synth
+all: venv cosim flow activity
 
 # Python for the measurements and the model
 venv: $(VENV)/done
@@ -33,22 +35,28 @@ $(COSIM): $(RTL)
 	mv build/cosim/.so $@
 	@echo "built $@"
 
-# Controller netlist and its activity for OpenSTA power
-synth: $(NETLIST) $(ACTIVITY)
+# Controller placed and routed by the stock ORFS flow
+# ORFS does not see changes to its configuration, so every run starts afresh.
+flow: $(NETLIST)
 
-$(NETLIST): rtl/timesar_ctrl.sv flow/synth.tcl
-	mkdir -p build/synth
-	LIBERTY=$(LIBERTY_TYP) NETLIST=$@ yosys -q -l build/synth/synth.log -c flow/synth.tcl
-	@grep -A3 "Chip area" build/synth/synth.log | head -2
+$(NETLIST): rtl/timesar_ctrl.sv $(wildcard flow/*.mk flow/*.tcl flow/*.sdc)
+	rm -rf build/flow && mkdir -p build/flow
+	$(ORFS) finish > build/flow/flow.log 2>&1 || (tail -40 build/flow/flow.log; exit 1)
+	@echo "routed $@"
 
-build/synth/activity.vvp: $(NETLIST) flow/activity_tb.sv
+# Activity of the routed controller for OpenSTA power
+activity: $(ACTIVITY)
+
+build/activity/activity.vvp: $(NETLIST) flow/activity_tb.sv
+	mkdir -p build/activity
 	iverilog -g2012 -o $@ flow/activity_tb.sv $(NETLIST) \
-	  $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v 2> build/synth/iverilog.log
+	  $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v 2> build/activity/iverilog.log \
+	  || (cat build/activity/iverilog.log; exit 1)
 
-build/synth/active.vcd: build/synth/activity.vvp
+build/activity/active.vcd: build/activity/activity.vvp
 	vvp -n $< +vcd=$@
 
-build/synth/powerdown.vcd: build/synth/activity.vvp
+build/activity/powerdown.vcd: build/activity/activity.vvp
 	vvp -n $< +vcd=$@ +powerdown
 
 lint:
@@ -100,3 +108,10 @@ build/gds/cap_array.gds: layout/cap_array.py
 
 layout-png: layout/cap_array.py
 	$(LAYOUT_PYTHON) layout/cap_array.py --gds build/gds/cap_array.gds --png doc/cap_array.png
+
+# Datasheet plots from the last sign-off run
+# matplotlib serves only these plots, so it is installed here and not for CI.
+.PHONY: plots
+plots: venv
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check matplotlib
+	$(VENV)/bin/python -m analysis.datasheet_plots build/signoff/timesar/spec --out doc

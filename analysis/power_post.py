@@ -9,7 +9,10 @@ from analysis.report import bench_arguments, print_figures, read_figures
 
 STDCELL = os.path.join(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2", "libs.ref", "sg13g2_stdcell")
 LIBERTY = os.path.join(STDCELL, "lib", "sg13g2_stdcell_typ_1p20V_25C.lib")
-NETLIST = "build/synth/timesar_ctrl.v"
+ROUTED = "build/flow/results/ihp-sg13g2/timesar_ctrl/base"
+NETLIST = os.path.join(ROUTED, "6_final.v")
+SPEF = os.path.join(ROUTED, "6_final.spef")
+SDC = "flow/timesar_ctrl.sdc"
 SCRIPT = "flow/power.tcl"
 
 
@@ -22,17 +25,36 @@ def total_power(report):
     return values[3], values[2]
 
 
+def check_annotation(report):
+    """Every driver must carry parasitics and every pin an activity from the VCD."""
+    checks = (
+        (r"^Found (\d+) unannotated drivers\.$", "drivers without parasitics"),
+        (r"^Found (\d+) partially unannotated drivers\.$", "drivers with partial parasitics"),
+        (r"^unannotated\s+(\d+)$", "pins without activity"),
+    )
+    for pattern, what in checks:
+        found = re.findall(pattern, report, re.MULTILINE)
+        if len(found) != 1:
+            raise ValueError(f"the power report gives {len(found)} counts of {what}, not one")
+        if int(found[0]) != 0:
+            raise ValueError(f"the power report has {found[0]} {what}")
+
+
 def controller_power(vcd):
-    """Run OpenSTA on the synthesised controller with the given activity."""
-    for path in (LIBERTY, NETLIST, vcd, SCRIPT):
+    """Run OpenSTA on the routed controller with its parasitics and the given activity."""
+    for path in (LIBERTY, NETLIST, SPEF, SDC, vcd, SCRIPT):
         if not os.path.exists(path):
             raise SystemExit(f"power: {path} is missing; run make first")
-    environment = dict(os.environ, LIBERTY=LIBERTY, NETLIST=NETLIST, VCD=vcd)
+    environment = dict(os.environ, LIBERTY=LIBERTY, NETLIST=NETLIST, SPEF=SPEF, SDC=SDC, VCD=vcd)
     run = subprocess.run(["sta", "-no_init", "-exit", SCRIPT], env=environment,
                          capture_output=True, text=True, timeout=600)
     if run.returncode != 0:
         raise SystemExit(f"power: OpenSTA failed:\n{run.stdout}\n{run.stderr}")
-    return total_power(run.stdout)
+    try:
+        check_annotation(run.stdout)
+        return total_power(run.stdout)
+    except ValueError as error:
+        raise SystemExit(f"power: {error}") from None
 
 
 def main(argv=None):
@@ -41,8 +63,8 @@ def main(argv=None):
     analog = read_figures(os.path.join(options.folder, "analog.txt"),
                           ["analog_uw", "vdd_uw", "ref_uw", "pd_vdd_ua", "pd_ref_ua"])
     print("power: controller activity from OpenSTA", file=sys.stderr)
-    active, _ = controller_power("build/synth/active.vcd")
-    standby, _ = controller_power("build/synth/powerdown.vcd")
+    active, _ = controller_power("build/activity/active.vcd")
+    standby, _ = controller_power("build/activity/powerdown.vcd")
     try:
         supply = float(os.environ["SIGNOFF_VDD"])
     except (KeyError, ValueError):

@@ -236,6 +236,11 @@ meas tran large_neg_outp_v find v(outp) at=498n
 meas tran large_neg_outn_v find v(outn) at=498n
 let sign_large_ok = (large_pos_outp_v gt 0.9*rail)*(large_pos_outn_v lt 0.1*rail)*(large_neg_outp_v lt 0.1*rail)*(large_neg_outn_v gt 0.9*rail)
 
+* time the first output to move at -0.9 V differential, the fastest change after CLKC rises
+meas tran large_first when v(outn)=$&half rise=1 from=468.75n to=500n
+let t_large_ns = 1e9*(large_first - 468.75e-9)
+print t_large_ns
+
 * measure the differential kickback left after one decision, 0.9 V in cycle 3 and 0.18 mV in cycle 6
 let kickdiff = v(kp) - v(kn)
 meas tran large0 find kickdiff at=29.25n

@@ -165,9 +165,6 @@ bottom-plate nets under 1.9 fF. The wiring is now 5 to 15 fF on the small bits
 and 15 % of the plate on bit 9, and every plate driver is sized for about
 1 ns on its plate and its extracted wiring together.
 
-
-the decks keep ngspice's default and pay the run time.
-
 S2 leaks far more than the plan allows at ff_hot
 ------------------------------------------------
 
@@ -177,6 +174,39 @@ The lv NMOS leaks 29.5 nA/um with its source 0.12 V below its gate, and
 longer channels leak more in this kit, so no width that gives 1.5 kohm comes
 close. This is not fixed. It matters only while X is below VSS, which the
 search reaches near full-scale inputs, and it is listed in the open items.
+
+The controller flow hung in its final report
+--------------------------------------------
+
+The first run of the stock OpenROAD flow stopped for 10 minutes in its final
+report. The clock tree's dummy loads have unconnected outputs, the worst-path
+image stopped on them (GUI-0111), and openroad waited. The tree is now built
+with -dont_use_dummy_load. The same flow's root clock buffer drove 16 loads
+against the Liberty limit of 8, which a CTS_BUF_DISTANCE of 50 removed, and
+its default tree of buf_8 leaves put the controller at 117 uW (OpenSTA on the
+routed netlist, typical Liberty). A tree of buf_1 and buf_2 gives 96.7 uW.
+
+The agreement bench converted nothing and exited cleanly
+-------------------------------------------------------
+
+The first whole-macro run of the agreement bench, outside signoff, gave no
+code and still ended with exit code 0. ngspice expands $ROOT in an .include
+line but not inside the quoted simulation path of the d_cosim model, so the
+controller was never loaded, and ngspice only warned. The bench now inlines
+the project's includes with $ROOT filled in, as signoff does for a plain deck,
+and fails unless all eight codes arrive.
+
+The model disagreed with the transistors by 1.17 LSB rms
+--------------------------------------------------------
+
+The first agreement run at tt (whole macro with the extracted array against
+the model on the same eight-sample sine) missed the 1 LSB row with 1.17 LSB
+rms. The codes differed by up to 2 LSB where the sine is steepest, and by
+none at its peaks, because Y lags the input through the input and transfer
+switches while it tracks, and the model read the input at PHI1's edge. The
+model's front-end run now samples a 5 mV/ns ramp and reads the instant whose
+input Cs holds. This aperture (-3.10 ns at tt) places the model's samples, and
+the same run then gave 0.61 LSB rms.
 
 Block design failures
 ---------------------

@@ -1,8 +1,18 @@
-# Controller power from OpenSTA
+# Routed controller power from OpenSTA
 
+# Load the routed netlist
 read_liberty $::env(LIBERTY)
 read_verilog $::env(NETLIST)
 link_design timesar_ctrl
-create_clock -name clk -period 62.5 [get_ports CLK]
+
+# Read the constraints ahead of the parasitics
+# OpenSTA times a load set after read_spef wrongly until the SPEF is read again.
+set ::clock_tree_built 1
+source $::env(SDC)
+read_spef $::env(SPEF)
+report_parasitic_annotation
+
+# Annotate the activity and report
 read_vcd -scope activity_tb/dut $::env(VCD)
+report_activity_annotation
 report_power

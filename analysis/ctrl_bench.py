@@ -1,0 +1,79 @@
+# Controller bench in Icarus
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+SOURCES = ("tests/rtl/ctrl_tb.sv", "rtl/timesar_ctrl.sv")
+FIGURES = ("mismatches", "conversions", "unknown_outputs")
+
+
+def read_figures(text):
+    """Counts that the testbench prints last; each must be there once, as a whole number."""
+    figures = {}
+    for line in text.splitlines():
+        match = re.match(r"(\w+)\s*=(.*)", line)
+        if not match or match.group(1) not in FIGURES:
+            continue
+        name, value = match.group(1), match.group(2).strip()
+        if not re.fullmatch(r"\d+", value):
+            raise SystemExit(f"ctrl: {name} is not a count: {value!r}")
+        if name in figures:
+            raise SystemExit(f"ctrl: {name} is given twice")
+        figures[name] = int(value)
+    missing = [name for name in FIGURES if name not in figures]
+    if missing:
+        raise SystemExit(f"ctrl: {', '.join(missing)} missing")
+    return figures
+
+
+def step(command, log, what):
+    """Run one tool from the project's root, keep its output, and stop on any failure."""
+    print(f"ctrl: {what}", file=sys.stderr)
+    lines = []
+    try:
+        with subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                              text=True) as process:
+            for line in process.stdout:
+                lines.append(line)
+                if line.startswith("ctrl_tb:"):
+                    print(line, end="", file=sys.stderr)
+    except OSError as error:
+        raise SystemExit(f"ctrl: cannot run {command[0]}: {error}") from None
+    log.write_text("".join(lines))
+    if process.returncode != 0:
+        print("".join(lines[-20:]), end="", file=sys.stderr)
+        raise SystemExit(f"ctrl: {command[0]} failed with status {process.returncode}, see {log}")
+    return "".join(lines)
+
+
+def run(folder, sources=SOURCES):
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    image = folder / "ctrl_tb.vvp"
+    image.unlink(missing_ok=True)
+
+    # Compile the testbench with the RTL
+    step(["iverilog", "-g2012", "-o", str(image), *sources], folder / "iverilog.log",
+         "compiling " + " ".join(sources))
+
+    # Simulate
+    output = step(["vvp", "-n", str(image)], folder / "ctrl_tb.log", "simulating")
+    return read_figures(output)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Controller bench against its reference model")
+    parser.add_argument("folder", nargs="?",
+                        default=os.environ.get("SIGNOFF_DIR") or str(ROOT / "build" / "ctrl"))
+    options = parser.parse_args(argv)
+    for name, value in run(options.folder).items():
+        print(f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    main()

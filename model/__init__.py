@@ -1,0 +1,1 @@
+# TIMESAR model

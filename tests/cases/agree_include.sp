@@ -1,0 +1,2 @@
+* included part of the agreement deck test
+.model ctrl d_cosim simulation="$ROOT/build/cosim/timesar_cosim.so"
