@@ -1,0 +1,270 @@
+TIMESAR datasheet
+=================
+
+TIMESAR is a differential 10-bit successive-approximation ADC hard macro for
+IHP SG13G2, converting at 1 MS/s from a 16 MHz clock. It is meant for the slow
+diagnostic channels of an optical transceiver (laser bias, received optical
+power and die temperature), read between long power-down intervals. The
+mismatch of every DAC bit is shaped to high frequency, so that a decimation
+filter with an oversampling ratio of 16 (a 31.25 kHz band) sees far less of
+it. A pre-comparison of the sample held on a flying capacitor chooses an MSB
+compensation step, which gives back the half of the input range that shaping
+costs. The controller is a synthesised standard-cell block, placed and routed
+on sg13g2_stdcell, and the capacitor array is drawn.
+
+Key figures
+-----------
+
+Each figure comes from the CI run of record (see Verification) and names its
+bench. "Model" figures come from the Python model with parameters from block
+simulations at the same corner, "macro" figures from ngspice runs of the whole
+macro with its capacitor array extracted from the layout and every other
+block as a schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Parameter
+     - Value
+     - Condition
+     - Source
+   * - Resolution, output
+     - 10 bits, 11-bit two's complement
+     -
+     -
+   * - Conversion rate
+     - 1 MS/s
+     - CLK = 16 MHz
+     -
+   * - Differential full scale
+     - 0.934 to 0.947 V
+     - VREF = 1.0 V, three corners
+     - conv bench, macro
+   * - In-band SNDR, OSR 16, -1 dBFS
+     - @SNDR_RANGE@ dB
+     - worst of 20 mismatch seeds
+     - model bench, model
+   * - In-band SFDR, OSR 16
+     - @SFDR_RANGE@ dB
+     - worst of 20 mismatch seeds
+     - model bench, model
+   * - Comparator noise
+     - @NOISE_RANGE@ mV rms
+     - estimate from .noise
+     - model bench, model
+   * - Active power
+     - @ACTIVE@ uW
+     - tt, 1 MS/s, supply and reference
+     - power bench, macro and routed controller
+   * - Power-down current
+     - @PD@ uA
+     - tt
+     - power bench, macro and routed controller
+   * - Wake-up, release to first code
+     - 3.58 us
+     - every corner
+     - wakeup bench, macro
+   * - Supply
+     - 1.08 to 1.32 V
+     - -40 to 85 C corners
+     -
+
+Block diagram
+-------------
+
+.. code-block:: text
+
+               PHI1                    PHI2, PHI2BOOST
+    INP --[bootstrap]--+-- YP --[comparator]-- OUTP/OUTN --> controller
+                       |           |
+                      CsP          |                  controller --> DAC, switches, DOUT, DVALID
+                       |           |
+                       XP --[transfer]-- VCM <--[cm_buffer]-- REFP/REFN
+                       |
+                  DAC caps (bits 9..1, bit 0) --[dac_driver]-- REFP / REFN
+    (mirror image for INN, YN, CsN, XN; the n-side bit 0 capacitor is a fixed dummy)
+
+The inputs are tracked on the flying capacitors Cs while the DAC top plates X
+are held at VCM. When PHI1 falls, the comparator decides the sign of the
+sample, and bit 9 moves to the compensation state c while X is still held.
+When PHI2 falls, X floats and the DAC returns to its reset state, which adds
+the held state of the previous conversion to the comparator input Y. A binary
+search of ten decisions follows on the same comparator.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 16 66
+
+   * - Port
+     - Kind
+     - Description
+   * - VDD, VSS
+     - supply
+     - 1.08 to 1.32 V
+   * - REFP, REFN
+     - analog in
+     - reference, REFP - REFN = 1.0 V, REFN at VSS potential
+   * - INP, INN
+     - analog in
+     - differential input, common mode 0.50 V +- 50 mV
+   * - VCM
+     - analog out
+     - common-mode level of X (0.60 V +- 40 mV), for observation only
+   * - CLK
+     - logic in
+     - 16 MHz
+   * - RST_N
+     - logic in
+     - asynchronous reset, active low
+   * - PD
+     - logic in
+     - power-down request, asynchronous, active high
+   * - DOUT[10:0]
+     - logic out
+     - conversion result, two's complement, 1 LSB = FS / 512
+   * - DVALID
+     - logic out
+     - high for one CLK cycle when DOUT is new
+
+Conversion
+----------
+
+A conversion takes 16 CLK cycles. The controller changes its outputs at the
+rising edge of CLK. The comparator clock CLKC rises at the falling edge and
+falls at the next rising edge, where the decision is taken.
+
+.. code-block:: text
+
+    cycle      0   1   2   3   4   5   6   7   8    .. 15  0
+    CLK        ‾‾__‾‾__‾‾__‾‾__‾‾__‾‾__‾‾__‾‾__‾‾__ .. ‾‾__‾‾__
+    PHI1       ‾‾‾‾‾‾‾‾‾‾‾‾________________________ .. ____‾‾‾‾
+    PHI2       ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾________________ .. ____‾‾‾‾
+    PHI2BOOST  ____‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾________________ .. ________
+    CLKC       ______________‾‾__________‾‾__‾‾__‾‾ .. __‾‾____
+    D9SLOW     ______________‾‾‾‾__________________ .. ________
+    DVALID     ____________________________________ .. ____‾‾‾‾
+
+The input is sampled when PHI1 falls at the start of cycle 3. The
+pre-comparison is taken at the end of cycle 3, and bit 9 moves to its
+compensation state in cycle 4 through a weak leg (D9SLOW). X floats at the
+start of cycle 5, the DAC returns to its reset state at the start of cycle 6,
+and decision k (k = 1..10) is taken at the end of cycle 5 + k. The word is
+registered at the start of the next cycle 0, with DVALID high for that cycle.
+Read DOUT with DVALID at the next rising edge of CLK.
+
+The controller computes
+
+.. code-block:: text
+
+    DOUT[n] = Dsar[n] + 512 * (1 - c[n]) - L[n-1]
+
+where Dsar = sum(b_j 2^j) - 512 is the search result, c the compensation
+state (0 for a positive sample) and L[n-1] the code of bits 8 to 0 that the
+DAC still holds from the previous conversion. DOUT is the input in LSB
+(FS / 512), rounded down, from -512 to 511. It can pass these ends by a few
+LSB, which is why DOUT has 11 bits.
+
+The static errors of bits 8 to 0 enter DOUT as E[n] - E[n-1], a first-order
+high-pass shape. Filter DOUT with a decimation filter whose band ends at
+fs / 32 (31.25 kHz) or below to gain the in-band SNDR given above. Read
+without filtering, each code still lies within the conversion rows' 3 LSB of
+the ideal line.
+
+Power-down and wake-up
+----------------------
+
+While PD is high, the controller's clock is gated, every analog block draws
+only leakage, VCM is pulled to VSS and no DVALID comes. A conversion in
+progress when PD rises is abandoned. PD and RST_N reset a two-flop
+synchroniser, whose output resets every other flop, so a pulse too short to
+clear the synchroniser resets nothing, and one that clears it resets every
+flop.
+
+.. code-block:: text
+
+    CLK edge after release   0  2  3            18                       42              58
+    PD / RST_N               ‾‾|____________________________________________________________
+    CMPD (internal)          ‾‾‾‾‾‾‾‾|___________________________________________________
+    PHI1, PHI2 (internal)    ___________________|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾| conversions
+    DVALID                   __________________________________________________________|‾|_
+
+After release, the synchroniser clears at the second rising edge of CLK, and
+the common-mode buffer starts at the third (CMPD falls). The controller waits
+with the stored LSB code cleared, and tracks the input with both switches
+closed from edge 18, so that X is charged back to VCM after a long
+power-down. The first conversion starts at edge 42, and the first DVALID comes
+at edge 58 (3.6 us). The wakeup bench measures 3.58 us from release to the
+first code at every corner, and the first code within 1 LSB of its settled
+value.
+
+Keep PD high for at least one CLK cycle. The clock is gated by a plain AND
+gate, so a shorter PD pulse while CLK is high can add a clock edge without
+clearing the synchroniser and spoil one conversion.
+
+Use
+---
+
+- Drive INP and INN from a source of 100 ohm or less, with a common mode of
+  0.50 V. The input is sampled 3.1 ns (tt) before PHI1 falls at its pin,
+  because Y lags the input through the input and transfer switches while it
+  tracks.
+- Supply REFP - REFN = 1.0 V through 10 ohm or less. The macro holds 10 pF of
+  reference decoupling.
+- Clock CLK at 16 MHz with edges of 1 ns.
+- Full scale is g * VREF, with g set by the array and its loads (0.934 to
+  0.947 at the three corners). Calibrate gain at system level if the channel
+  needs better than 1.5 % absolute accuracy.
+
+Results
+-------
+
+Every row of the specification, from the CI run of record. "Extracted" means
+that the capacitor array in that run is the extracted layout, and every other
+block is its schematic. The model rows rest on a comparator noise estimated
+from .noise on the first stage in its integrating state, because ngspice has
+no periodic noise analysis and its devices are silent in transient.
+
+@RESULTS_TABLE@
+
+Curves
+------
+
+.. figure:: model_spectrum.png
+
+   The model's output spectrum at tt, -1 dBFS, seed 1, 65536 samples, with
+   mismatch shaping on and off. The dashed line is the band edge at OSR 16.
+   Thin lines are single bins, thick lines the mean power a bin over tenths of
+   a decade. Model, parameters from the model bench at tt.
+
+.. figure:: sndr_amplitude.png
+
+   In-band SNDR of the model against input level at tt, OSR 16, seed 1,
+   16384 samples. Model, parameters from the model bench at tt.
+
+.. figure:: agree_sine.png
+
+   The eight-sample sine of the agree bench, the whole macro's codes (extracted
+   array) against the model's, at each corner.
+
+.. figure:: wakeup.png
+
+   PD, VCM and the two X nodes through power-down and release at a 0.7 FS
+   input, with every code (wakeup bench at tt, extracted array).
+
+.. figure:: cap_array.png
+
+   The capacitor array, 26,510 um2, both DACs and both flying capacitors in
+   common centroid inside a ring of dummies.
+
+The plots are generated by analysis/datasheet_plots.py (``make plots``) from
+the run folders of a sign-off run, and the array's picture by
+layout/cap_array.py (``make layout-png``).
+
+Open items
+----------
+
+@OPEN_ITEMS@
