@@ -25,11 +25,14 @@ $(VENV)/done:
 
 # Controller for d_cosim
 # vlnggen names its library after the first .v argument, so the result is renamed.
+# Verilator starts every flop at 0 and gives the asynchronous resets no edge, so
+# without --x-initial-edge the controller would leave its reset state unapplied
+# (CMPD low, bit 9 clear) until its first clock edge.
 cosim: $(COSIM)
 
-$(COSIM): $(RTL)
+$(COSIM): $(RTL) Makefile
 	rm -rf build/cosim && mkdir -p build/cosim
-	cd build/cosim && ngspice -b vlnggen -- -Wall --top-module timesar_cosim \
+	cd build/cosim && ngspice -b vlnggen -- -Wall --x-initial-edge --top-module timesar_cosim \
 	  $(abspath rtl/timesar_cosim.sv) $(abspath rtl/timesar_ctrl.sv) > vlnggen.log 2>&1 \
 	  || (cat vlnggen.log; exit 1)
 	mv build/cosim/.so $@

@@ -208,6 +208,21 @@ model's front-end run now samples a 5 mV/ns ramp and reads the instant whose
 input Cs holds. This aperture (-3.10 ns at tt) places the model's samples, and
 the same run then gave 0.61 LSB rms.
 
+The controller skipped its reset state in every whole-macro bench
+-----------------------------------------------------------------
+
+The wake-up plot of the first CI run of this landing showed VCM at 0.60 V
+through the first 3 us of power-down, with PD high from the start (wakeup
+bench at tt). Verilator starts every flop at 0, and an asynchronous reset
+that is already low gives no edge, so the controller's reset values (CMPD
+high, bit 9 set) were never applied until its first clock edge, which PD
+held off. Silicon holds a flop in reset by level. The controller is now
+built with Verilator's --x-initial-edge, so the resets act at time 0. VCM
+then stays at VSS through the first power-down, and bit 9 moving to its reset
+state at time 0 kicks the floating X nodes from their discharged start to
+-0.23 V and +0.48 V, which is where the wake-up now begins. The wake-up
+figures at tt did not move (0.5 LSB, 3.58 us).
+
 Block design failures
 ---------------------
 
