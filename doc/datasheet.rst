@@ -15,7 +15,7 @@ on sg13g2_stdcell, and the capacitor array is drawn.
 Key figures
 -----------
 
-Each figure comes from the CI run of record (see Verification) and names its
+Each figure comes from the CI run of record (README, Verification) and names its
 bench. "Model" figures come from the Python model with parameters from block
 simulations at the same corner, "macro" figures from ngspice runs of the whole
 macro with its capacitor array extracted from the layout and every other
@@ -38,27 +38,27 @@ block as a schematic.
      - CLK = 16 MHz
      -
    * - Differential full scale
-     - 0.934 to 0.947 V
+     - 0.935 to 0.947 V
      - VREF = 1.0 V, three corners
      - conv bench, macro
    * - In-band SNDR, OSR 16, -1 dBFS
-     - @SNDR_RANGE@ dB
+     - 70.3 to 71.5 dB
      - worst of 20 mismatch seeds
      - model bench, model
    * - In-band SFDR, OSR 16
-     - @SFDR_RANGE@ dB
+     - 83.3 to 86.8 dB
      - worst of 20 mismatch seeds
      - model bench, model
    * - Comparator noise
-     - @NOISE_RANGE@ mV rms
+     - 0.19 to 0.26 mV rms
      - estimate from .noise
      - model bench, model
    * - Active power
-     - @ACTIVE@ uW
+     - 119.8 uW
      - tt, 1 MS/s, supply and reference
      - power bench, macro and routed controller
    * - Power-down current
-     - @PD@ uA
+     - 0.069 uA
      - tt
      - power bench, macro and routed controller
    * - Wake-up, release to first code
@@ -209,26 +209,123 @@ Use
 ---
 
 - Drive INP and INN from a source of 100 ohm or less, with a common mode of
-  0.50 V. The input is sampled 3.1 ns (tt) before PHI1 falls at its pin,
-  because Y lags the input through the input and transfer switches while it
-  tracks.
+  0.50 V. The input is sampled 2.5 to 5.9 ns before PHI1 falls at its pin
+  (model bench, ff_hot to ss_cold), because Y lags the input through the
+  input and transfer switches while it tracks.
 - Supply REFP - REFN = 1.0 V through 10 ohm or less. The macro holds 10 pF of
   reference decoupling.
 - Clock CLK at 16 MHz with edges of 1 ns.
-- Full scale is g * VREF, with g set by the array and its loads (0.934 to
-  0.947 at the three corners). Calibrate gain at system level if the channel
-  needs better than 1.5 % absolute accuracy.
+- Full scale is g * VREF, with g set by the array and its loads (0.935 to
+  0.947 at the three corners, conv bench). It moves by 1.3 % over the
+  corners, so calibrate the gain at system level where the channel needs
+  better absolute accuracy.
 
 Results
 -------
 
-Every row of the specification, from the CI run of record. "Extracted" means
+The rows of the specification and the main rows of the design review, from
+the CI run of record. "Extracted" means
 that the capacitor array in that run is the extracted layout, and every other
 block is its schematic. The model rows rest on a comparator noise estimated
 from .noise on the first stage in its integrating state, because ngspice has
 no periodic noise analysis and its devices are silent in transient.
 
-@RESULTS_TABLE@
+.. list-table::
+   :header-rows: 1
+   :widths: 40 16 24 20
+
+   * - Row
+     - Limit
+     - tt, ss_cold, ff_hot
+     - Bench, view
+   * - Largest DC code error from the best-fit line, six points to 0.95 FS
+     - 3 LSB
+     - 0.56, 0.71, 0.87
+     - conv, extracted
+   * - The same over mismatch seeds 1 to 5 (tt), DC / sine
+     - 3 LSB
+     - 1.20 / 0.99
+     - conv, extracted
+   * - Largest code error on a 12-sample 0.9 FS sine
+     - 3 LSB
+     - 0.49, 0.64, 0.99
+     - conv, extracted
+   * - Missing codes on a ramp of 0.5 LSB steps through zero
+     - 0
+     - 0, 0, 0
+     - ramp, extracted
+   * - Full scale, differential
+     - at least 0.925 V
+     - 0.941, 0.947, 0.935
+     - conv, extracted
+   * - Track error after a step of up to 1.9 FS
+     - 0.1 LSB
+     - 0.047, 0.061, 0.006
+     - conv, extracted
+   * - Wake-up error, first code against codes 8 to 11
+     - 2 LSB
+     - 0.5, 1, 0
+     - wakeup, extracted
+   * - Wake-up time, release to first code
+     - 5 us
+     - 3.58, 3.58, 3.58
+     - wakeup, extracted
+   * - Codes given while powered down
+     - 0
+     - 0, 0, 0
+     - wakeup, extracted
+   * - Comparator offset sigma, 20 seeds (tt)
+     - 4 mV (2.5 stretch)
+     - 3.65
+     - offset, extracted
+   * - Active power, 1 MS/s (tt)
+     - 140 uW
+     - 119.8
+     - power, extracted and routed controller
+   * - Power-down current (tt)
+     - 1 uA
+     - 0.069
+     - power, extracted and routed controller
+   * - Common-mode buffer phase margin
+     - 45 deg
+     - 83.9, 80.6, 85.1
+     - cmbuf_loop, schematic
+   * - Common-mode buffer start-up to 5 mV
+     - 2.5 us
+     - 1.08, 1.63, 0.67
+     - cmbuf_start, schematic
+   * - In-band SNDR, OSR 16, -1 dBFS, worst of 20 seeds
+     - 68 dB (70 stretch at tt)
+     - 70.8, 71.5, 70.3
+     - model, parameters from extracted and schematic block runs
+   * - In-band SFDR, worst of 20 seeds
+     - 78 dB
+     - 85.3, 86.8, 83.3
+     - model, as above
+   * - Comparator noise, estimate from .noise
+     - 0.5 mV
+     - 0.235, 0.187, 0.264
+     - model, comparator schematic
+   * - Model against transistors, eight-sample sine, rms
+     - 1 LSB
+     - 0.61, 0.35, 0.50
+     - agree, extracted and model
+   * - Controller against its reference, mismatching conversions
+     - 0
+     - 0 of 1208
+     - ctrl, RTL in Icarus
+   * - Outputs unknown after reset and PD release
+     - 0
+     - 0
+     - ctrl, RTL in Icarus
+   * - Routing violations of the controller
+     - 0
+     - 0
+     - flow, routed
+   * - Worst setup and hold slack, slow and fast corners, 5% derate
+     - at least 0 ns
+     - 3.338 and 0.122 ns
+     - flow, routed
 
 Curves
 ------
@@ -267,4 +364,21 @@ layout/cap_array.py (``make layout-png``).
 Open items
 ----------
 
-@OPEN_ITEMS@
+The sign-off of both configurations ends SIGNOFF PASS. These items of the
+plan are open and are listed in signoff/pending:
+
+- The second channel, which shares the controller and the common-mode buffer,
+  is not built.
+- The transfer switch S2 leaks 51 nA with X at -0.12 V at ff_hot, against the
+  plan's 0.3 nA. The leak acts only while X is below VSS, near full-scale
+  inputs. The model carries it as a function of X, and the SNDR and SFDR rows
+  hold at ff_hot with it.
+- Bit 9's compensation move shifts X, held through S2, by 62 to 82 mV at the
+  sign-off corners, against the plan's 50 mV. The Y levels stay inside their
+  rows.
+- The switches block bench reads a gate oxide voltage up to 1.3212 V at two
+  crossed corners, from its own stimulus. The whole macro's oxide row holds.
+- The controller takes 96.7 uW, more than the plan's 60 uW, so the macro
+  takes 120 uW against a plan of 110 uW. The specification's 140 uW holds.
+- The comparator's offset sigma (3.65 mV) misses the 2.5 mV stretch goal.
+

@@ -36,7 +36,9 @@ Findings
        held with the LSB code. The n-side unit is a fixed dummy.
      - Row missing_codes on the ramp bench (twelve steps of 0.5 LSB through
        zero): 0 at every corner. A copy without XCP0 gave 2 missing codes
-       at tt and missed the row. The model's SNDR is not built yet.
+       at tt and missed the row. Row sndr on the model bench, which
+       converts bit 0 as the controller does: 70.8, 71.5 and 70.3 dB, worst of
+       20 mismatch seeds.
    * - R2
      - The power-down synchroniser and clock gate were clocked in power-down
        and drew 1.24 uA at 1.2 V, over the 1 uA row.
@@ -44,9 +46,9 @@ Findings
      - PD gates CLK with a plain gate and resets the controller
        asynchronously. Release goes through a two-flop synchroniser held in
        reset by PD.
-     - Row pd_current: 0.054 uA at tt, of which the controller takes
-       0.047 uA (OpenSTA on the synthesised netlist, 2 us of power-down
-       with CLK running).
+     - Row pd_current: 0.069 uA at tt, of which the controller
+       takes 0.063 uA (OpenSTA on the routed netlist with
+       its parasitics, 2 us of power-down with CLK running).
    * - R3
      - Bit 9's compensation move in cycle 4, onto X held through a 4 kohm
        S2, pushed the floating Y to -0.4 V and 1.5 V at +0.95 FS.
@@ -99,12 +101,16 @@ Findings
        clock, a decision is read wrong or both outputs are read low.
      - Breaks conversion in silicon, invisible in d_cosim
      - An SR latch after the comparator holds each decision through the
-       reset until the next decision. The hold check of OUTP and OUTN as a
-       path from CLKC through the comparator waits for the flow.
+       reset until the next decision. The flow times OUTP and OUTN as paths
+       that return from CLKC through the comparator, with its fastest
+       output change (3.60 ns at ff_hot) in the hold check
+       and its slowest decision (23.77 ns at ss_cold) in the
+       setup check.
      - Row decision_hold on the comparator bench: hold_ok = 1 at every
        corner. A copy whose SR latch lost its cross-coupling gave no
-       decision times and failed the row. The flow constraint is an open
-       item (hold_constraint).
+       decision times and failed the row. Rows hold_slack and setup_slack
+       on the flow bench: 0.122 ns and 3.338 ns,
+       worst of the slow and fast corners with a 5% derate.
    * - S2
      - After a long power-down X has leaked to VSS, and the plan left PHI2 low
        during the 40-cycle wait, so the first track had to lift both X nodes
@@ -112,11 +118,14 @@ Findings
      - Risks the wake-up rows
      - The controller tracks with PHI1 and PHI2 closed during the last 24
        cycles of the wait. The wake-up bench starts with X, Y and VCM
-       discharged. The boost capacitors of both switch cells are recharged
-       through static devices while PHI1 and PHI2 are low, so they stay
-       charged through any power-down.
-     - Rows wakeup_error and wakeup_time: 0.5, 1.0 and 0 LSB and 3.58 us, for
-       the release from the discharged state and a release after a
+       discharged, and VCM stays at VSS until release. Bit 9 taking its
+       reset state at time 0 kicks the floating X nodes to -0.47 and
+       +0.48 V (tt), and the first wake-up begins with XP at -0.23 V. The boost
+       capacitors of both switch cells are recharged through static devices
+       while PHI1 and PHI2 are low, so they stay charged through any
+       power-down.
+     - Rows wakeup_error and wakeup_time: 0.5, 1 and 0 LSB and 3.58 us at
+       every corner, for the first release and a release after a
        conversion abandoned by PD. Row pd_codes: 0.
    * - S3
      - The transfer cell had no PHI2BOOST port, so the boost could come a
@@ -135,9 +144,10 @@ Findings
        wake-up's settled value from codes 8 to 11, and the default truncation
        tolerance kept after relaxed ones stopped runs (Design failures, 'The
        sign-off simulations did not fit the CI budget').
-     - The CI run of record: 128.2 core-minutes of simulation and
-       17.7 minutes on 8 cores, every bench at least 1.5 times inside its
-       time-out (README, Verification).
+     - The CI run of record, with the model, agreement, controller and
+       flow benches and four planted faults: 133.8 core-minutes of
+       simulation and 24.5 minutes on 8 cores, every bench at least
+       1.5 times inside its time-out (README, Verification).
    * - V2
      - The figures that covered R1, R3, R4, R5, R7, S1 and S2 were printed
        without rows. Without XCP0 every odd code went missing, yet CI
@@ -175,7 +185,12 @@ Findings
        copied from the DAC flops in cycle 5.
      - `make rtl-test` (Icarus, run by `make check`): forced partial resets,
        PD pulses at 8 phases in 10 cycles and forced splits, 113864 checks
-       and no failure. The RTL before the fix failed 1736 of them.
+       and no failure. The RTL before the fix failed 1736 of them. Rows
+       controller_bench, controller_coverage and reset_test on the ctrl
+       bench: 0 mismatches in 1208
+       conversions against the reference model, with PD at every cycle of
+       a conversion, and 0 unknown outputs after reset
+       and PD release.
 
 Changes since the review
 ------------------------

@@ -220,7 +220,9 @@ held off. Silicon holds a flop in reset by level. The controller is now
 built with Verilator's --x-initial-edge, so the resets act at time 0. VCM
 then stays at VSS through the first power-down, and bit 9 moving to its reset
 state at time 0 kicks the floating X nodes from their discharged start to
--0.23 V and +0.48 V, which is where the wake-up now begins. The wake-up
+-0.47 V and +0.48 V. XP relaxes to -0.23 V by the release, which is where the
+wake-up now begins. Silicon holds bit 9 in its reset state through the whole
+power-down, so this kick belongs to the bench's start alone. The wake-up
 figures at tt did not move (0.5 LSB, 3.58 us).
 
 Block design failures

@@ -25,41 +25,57 @@ back by choosing an MSB compensation step before the search starts.
 
 ```
 make conv     # build the controller, run a typical conversion of DC points and a short sine, print every code
-make check    # everything that CI runs: measurement tests and the whole sign-off
+make check    # everything that CI runs: the tests and the whole sign-off
 ```
 
 You need ngspice 45, Verilator, Yosys with read_slang, Icarus Verilog,
-OpenSTA (`sta`), KLayout's Python module (in `$PYTHON_EXE`, or else in
+OpenROAD with OpenSTA (`openroad`, `sta`) and OpenROAD-flow-scripts under
+`$FLOW_HOME`, KLayout with its Python module (in `$PYTHON_EXE`, or else in
 `python3`), Python 3 with venv, the IHP SG13G2 PDK under `$PDK_ROOT`, and
 `signoff`, the project's sign-off tool. `make` creates `build/venv` with
-NumPy, SciPy and pytest, and `make layout` draws the capacitor array into
+NumPy, SciPy and pytest, places and routes the controller with the kit's
+stock OpenROAD flow into build/flow, and draws the capacitor array into
 build/gds/cap_array.gds. The last line of `signoff run` is its verdict, and
-only `SIGNOFF PASS` is signed off. Today the macro's run ends `SIGNOFF OPEN`:
-every row that is not met and every part that is not built stands in
+only `SIGNOFF PASS` is signed off. Both configurations end `SIGNOFF PASS`
+today. What the plan asks for and the macro does not yet meet stands in
 `signoff/pending`, which CI prints. `make crossed` runs the block benches at
-five corners that cross supply, temperature and passives, outside CI.
+five corners that cross supply, temperature and passives, outside CI, and
+`make plots` draws the datasheet's curves from the last sign-off run.
+
+doc/datasheet.rst is the user guide: ports, timing, power-down, results and
+curves.
 
 ## Results
 
 Every figure below comes from the CI run of record (see Verification), that
 is `signoff run signoff/timesar.toml` on the committed sources, in ngspice 45
 with the kit's models. The capacitor array is the extracted layout in every
-bench that holds it (conv, ramp, wakeup, power and offset), and every other
-block is its schematic. The model is not built yet, so the model rows (SNDR,
-SFDR, comparator noise, agreement) have no figure.
+bench that holds it (conv, ramp, wakeup, power, offset, agree, and the model
+bench's block runs), and every other analog block is its schematic. The
+controller's power and timing come from its routed netlist.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | Largest DC code error from the best-fit line, six points to 0.95 FS | 3 LSB | 0.56 | 0.71 | 0.87 | conv, whole macro |
 | Largest code error on a 12-sample 0.9 FS sine | 3 LSB | 0.49 | 0.64 | 0.99 | conv, whole macro |
 | The same two, worst of mismatch seeds 1 to 5 at tt | 3 LSB | 1.20 / 0.99 | | | conv, whole macro |
-| Wake-up error, first code against codes 8 to 11 | 2 LSB | 0.50 | 1.00 | 0.00 | wakeup, whole macro |
+| Wake-up error, first code against codes 8 to 11 | 2 LSB | 0.5 | 1 | 0 | wakeup, whole macro |
 | Wake-up time, release to first code | 5 us | 3.58 | 3.58 | 3.58 | wakeup, whole macro |
 | Offset sigma, 20 seeds, with its loads | 4 mV | 3.65 | | | offset |
-| Active power at 1 MS/s | 140 uW | 93.4 | | | power, whole macro and OpenSTA |
-| Power-down current | 1 uA | 0.054 | | | power, whole macro and OpenSTA |
+| Active power at 1 MS/s | 140 uW | 119.8 | | | power, whole macro and routed controller |
+| Power-down current | 1 uA | 0.069 | | | power, whole macro and routed controller |
 | Common-mode buffer phase margin | 45 deg | 83.9 | 80.6 | 85.1 | cmbuf_loop |
 | Common-mode buffer start-up to 5 mV | 2.5 us | 1.08 | 1.63 | 0.67 | cmbuf_start |
+| In-band SNDR, OSR 16, -1 dBFS, worst of 20 seeds | at least 68 dB (70 stretch at tt) | 70.8 | 71.5 | 70.3 | model |
+| In-band SFDR, worst of 20 seeds | at least 78 dB | 85.3 | 86.8 | 83.3 | model |
+| Comparator noise, estimate from .noise | 0.5 mV | 0.235 | 0.187 | 0.264 | model |
+| Model against transistors, eight-sample sine, rms | 1 LSB | 0.61 | 0.35 | 0.50 | agree, whole macro and model |
+| Conversions where the controller differs from its reference | 0 | 0 | | | ctrl, Icarus |
+| Conversions checked | at least 1000 | 1208 | | | ctrl, Icarus |
+| Outputs unknown after reset and PD release | 0 | 0 | | | ctrl, Icarus |
+| Routing violations | 0 | 0 | | | flow, OpenROAD |
+| Worst setup slack, slow and fast corners, 5% derate | at least 0 ns | 3.338 | | | flow, OpenROAD |
+| Worst hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.122 | | | flow, OpenROAD |
 
 The own rows of the design review (doc/design_review.rst) come from the same
 run.
@@ -76,12 +92,67 @@ run.
 | Switch gate oxide, held for 5 ns | 1.32 V | 1.280 | 1.291 | 1.277 | conv |
 | Comparator holds its decision through reset | 1 | 1 | 1 | 1 | comparator |
 
-Active power splits into 16.0 uW from VDD for the analog blocks, 7.0 uW from
-the reference and 70.3 uW for the controller. The controller's share comes
-from OpenSTA on its synthesised netlist (sg13g2_stdcell, typical Liberty)
-with the activity of a gate-level simulation of ten conversions. Of the
-power-down current, 0.047 uA is the controller's leakage and clock gate,
-from a gate-level simulation of 2 us of power-down with CLK running.
+Active power splits into 16.0 uW from VDD for the analog blocks, 7.0 uW
+from the reference and 96.7 uW for the controller. The controller's share
+comes from OpenSTA on its routed netlist with the extracted parasitics
+(sg13g2_stdcell, typical Liberty) and the activity of a gate-level simulation
+of that netlist over ten conversions. Of the power-down current, 0.063 uA is
+the controller's leakage and clock gate, from the same netlist over 2 us of
+power-down with CLK running. The controller takes more than the plan's 60 uW, because its
+flops alone take 59 uW and its clock tree 27 uW.
+
+### Model
+
+The Python model (model/timesar_model.py) follows each conversion bit by bit
+as the controller does it, by charge conservation on the X and Y nodes of
+each side, with kT/C noise of both samplings, comparator noise and offset,
+the DAC unit mismatch from the kit's cap_cmim statistics, the weights of the
+extracted array with its loads, and the off-state leakage of the transfer
+switch as a function of X. The model bench takes every parameter from block
+runs at the same corner: the whole analog top level in its search state for
+the weights, full scale and sampling aperture, the comparator with its loads
+for its offset, the comparator's first stage for its noise, and the transfer
+switch for its leakage. SNDR and SFDR are the worst of 20 mismatch seeds,
+each a record of 65536 conversions of a -1 dBFS sine at 6.0 kHz, in the
+31.25 kHz band of OSR 16. The median in-band bin lies 102 to 103 dB below
+the tone, so the 78 dB line stands far above the noise floor.
+
+The comparator noise is an estimate from .noise on the first stage in its
+integrating state, integrated over its integration time, because ngspice has
+no periodic noise analysis and its devices are silent in transient. The
+latch's own noise is left out. The SNDR and SFDR rows rest on this estimate.
+The worst SFDR bin at every corner is comparator flicker noise near DC, not a
+spur. With the flicker left out, the SFDR is 91.2, 91.3 and 86.6 dB at tt,
+ss_cold and ff_hot.
+
+| Model figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Full scale from the front-end run (V) | 0.941 | 0.946 | 0.934 |
+| Sampling aperture against PHI1's falling edge (ns) | -3.10 | -5.90 | -2.52 |
+| Largest static bit error, bit 6 (LSB) | 0.30 | 0.26 | 0.34 |
+| Comparator noise, white and flicker parts (mV rms) | 0.209 / 0.107 | 0.166 / 0.087 | 0.235 / 0.119 |
+| kT/C noise of the sampling and the transfer (uV rms) | 64 / 70 | 54 / 59 | 73 / 80 |
+| S2 leakage with X at -0.12 V (nA) | 1.38 | 0.00136 | 51.3 |
+
+The agreement bench converts the same eight-sample sine on the whole macro
+and in the model with that corner's parameters, noise and mismatch left out.
+Each model input is read at PHI1's falling edge plus the aperture.
+
+### Controller
+
+The controller's own bench (tests/rtl/ctrl_tb.sv, run in Icarus by the ctrl
+bench) drives it with a behavioural model of the analog side and checks every
+output at every half cycle against a reference model of the sequence and the
+arithmetic written from the plan, over DC and sine inputs, inputs beyond half
+scale on both sides, zero, over-range, PD at every cycle of a conversion and
+of the wake-up wait, and reset. The same run counts outputs that are unknown
+after reset and after every PD release. The flow bench reads the stock
+OpenROAD flow's routed result (no DRC or antenna violation) and times it in
+OpenSTA at the slow and fast Liberty corners one at a time, with a 5% derate
+and the extracted parasitics. OUTP and OUTN are timed as paths that return
+from CLKC through the comparator, with its slowest decision (23.77 ns at
+ss_cold, 0.1 LSB at 0.6 V common mode) and its fastest output change
+(3.60 ns at ff_hot) from the comparator bench.
 
 The drawn array has its own sign-off, `signoff run signoff/cap_array.toml`,
 which ends SIGNOFF PASS: no DRC error in the kit's KLayout deck, an LVS match,
@@ -102,32 +173,52 @@ crossed corners (`make crossed`).
 ## Verification
 
 `make check` runs what CI runs: the Icarus reset-pulse test of the controller
-(`make rtl-test`), the measurement tests (pytest), and `signoff run` on
-signoff/cap_array.toml and signoff/timesar.toml. The run of record was made by
-.ci/run on a clean clone with an empty HOME, on 8 cores. It took 17.7
-minutes, of which 16.8 in the sign-off's simulations, and spent
-128.2 core-minutes in simulation.
+(`make rtl-test`), the tests of the measurements and the model (pytest), and
+`signoff run` on signoff/cap_array.toml and signoff/timesar.toml. The run of
+record was made by .ci/run on a clean clone with an empty HOME, on 8 cores.
+It took 24.5 minutes, of which 2.1 in the controller's OpenROAD flow and 18.8
+in the sign-off's simulations, and spent 133.8 core-minutes in simulation.
 
 | Bench | Runs | Minutes a run | Time-out (minutes) | Core-minutes |
 |---|---|---|---|---|
-| conv | 8 (3 corners, 5 samples at tt) | 8.5 to 9.3 | 30 | 70.5 |
-| ramp | 3 | 5.3 to 5.9 | 15 | 17.0 |
-| wakeup | 3 | 6.1 to 6.8 | 20 | 19.2 |
-| power | 1 | 6.3 | 20 | 6.3 |
-| offset | 20 samples at tt | 0.3 to 0.9 | 30 | 12.3 |
-| comparator | 3 | 0.7 to 1.1 | 30 | 2.7 |
+| conv | 8 (3 corners, 5 samples at tt) | 7.8 to 8.7 | 30 | 65.8 |
+| ramp | 3 | 4.1 to 4.6 | 15 | 13.4 |
+| wakeup | 3 | 5.4 to 5.9 | 20 | 16.9 |
+| power | 1 | 5.6 | 20 | 5.6 |
+| agree | 3 | 3.6 to 4.0 | 15 | 11.4 |
+| model | 3 | 1.2 to 1.3 | 5 | 3.7 |
+| offset | 20 samples at tt | 0.3 to 0.7 | 30 | 10.8 |
+| comparator | 3 | 0.7 | 30 | 2.2 |
 | cmbuf_loop, cmbuf_start | 3 each | under 0.1 | 30 | 0.3 |
-| all | 44 | | | 128.2 |
+| ctrl, flow | 1 each | under 0.1 | 30 | 0.0 |
+| ratio (cap_array configuration) | 3 | under 0.1 | 30 | 0.1 |
+| faults: model at 3 corners, cmbuf_loop at 3, ctrl once | 7 | under 0.1 to 1.3 | | 3.8 |
+| all | 62 | | | 133.8 |
 
 A run is one corner or one mismatch sample. Every run finishes at least 1.5
-times inside its time-out. The faults check plants the buffer fault
-(tests/faults/cmbuf_comp_cap.patch) and reruns cmbuf_loop at the three
-corners, and the array's configuration plants a stray unit
-(tests/faults/cap_array_stray_unit.patch), which LVS catches. Both are caught.
+times inside its time-out. The ctrl and flow benches take seconds, because
+the flow itself runs in `make` before the sign-off.
 
-Only `SIGNOFF PASS` is signed off. The timesar configuration ends `SIGNOFF
-OPEN`: every row that is not met and every part not built stands in
-signoff/pending, which CI prints.
+Four planted faults, each a patch applied to a copy, are caught:
+
+| Fault | Caught by |
+|---|---|
+| tests/faults/cap_array_stray_unit.patch, a stray unit in the drawn array | LVS of signoff/cap_array.toml |
+| tests/faults/cmbuf_comp_cap.patch, the buffer's compensation capacitor a tenth of its side | cmbuf_phase_margin: -4.0 to -4.2 deg at the three corners |
+| tests/faults/ctrl_compensation_sign.patch, the compensation term of DOUT subtracted | controller_bench: 794 mismatching conversions of 1208 |
+| tests/faults/comparator_narrow_pair.patch, the comparator's input pair a tenth of its width | comparator_noise: 0.605 mV at ff_hot, over 0.5 mV at tt too |
+
+A comparator whose integrating capacitors were drawn far too small (0.4 um in
+place of 4 um) was tried first as the fourth fault and was not caught: the
+model bench, run at the three corners on a patched copy, read only 0.26 to
+0.34 mV, because the drain junctions and wiring of the first stage load it
+about as much as the 24 fF capacitors do.
+
+Only `SIGNOFF PASS` is signed off. Both configurations end `SIGNOFF PASS`.
+signoff/pending, which CI prints, holds the second channel, which is not
+built, and three items where the plan is not met although every row is: the
+transfer switch's leakage, bit 9's compensation step at X, and the oxide
+figure of the switches block bench at two crossed corners.
 
 ## Ports
 
@@ -186,12 +277,13 @@ the synchroniser and spoil one conversion.
 | layout/ | the capacitor array drawn with klayout.db |
 | rtl/ | the controller and its d_cosim wrapper |
 | benches/ | ngspice testbenches |
-| analysis/ | code capture, fits, capacitor ratios and bench figures |
-| flow/ | controller synthesis and its activity for OpenSTA |
+| analysis/ | code capture, fits, capacitor ratios, bench figures and the datasheet's plots |
+| flow/ | the controller's OpenROAD flow set-up, constraints, timing and power scripts, and its activity testbench |
+| model/ | the Python model, its block decks and the model bench |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | corners/ | the crossed-corner configuration, outside CI |
-| doc/ | design review findings, design failures, crossed corners and the array's picture |
-| tests/ | measurement tests, the controller's reset-pulse test, planted faults and their cases |
+| doc/ | the datasheet, design review findings, design failures, crossed corners and the plots |
+| tests/ | measurement and model tests, the controller's testbenches, planted faults and their cases |
 
 ## Capacitor array
 
