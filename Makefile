@@ -42,7 +42,7 @@ $(COSIM): $(RTL) Makefile
 # ORFS does not see changes to its configuration, so every run starts afresh.
 flow: $(NETLIST)
 
-$(NETLIST): rtl/timesar_ctrl.sv $(wildcard flow/*.mk flow/*.tcl flow/*.sdc)
+$(NETLIST): rtl/timesar_ctrl.sv flow/config.mk flow/timesar_ctrl.sdc flow/make_tracks.tcl flow/fastroute.tcl flow/post_cts.tcl
 	rm -rf build/flow && mkdir -p build/flow
 	$(ORFS) finish > build/flow/flow.log 2>&1 || (tail -40 build/flow/flow.log; exit 1)
 	@echo "routed $@"

@@ -1,7 +1,6 @@
 # Model agreement with the transistors
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -10,6 +9,8 @@ import numpy as np
 from analysis import waves
 from analysis.conv_post import conversions
 from analysis.report import print_figures
+from model import blocks
+from model.timesar_model import convert
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "agree.sp"
@@ -20,42 +21,11 @@ class AgreeError(RuntimeError):
     pass
 
 
-def inlined(text, root=ROOT):
-    """Text with $ROOT filled in and the project's own includes inlined.
-
-    ngspice leaves $ROOT unexpanded inside a model's quoted parameters, so the
-    project's files are read in here, as signoff does for a plain deck.
-    """
-    lines = []
-    for line in text.replace("$ROOT", str(root)).splitlines():
-        fields = line.split()
-        if len(fields) == 2 and fields[0].lower() == ".include" and Path(fields[1]).is_relative_to(root):
-            lines.append(inlined(Path(fields[1]).read_text(), root))
-        else:
-            lines.append(line)
-    return "\n".join(lines)
-
-
-def wrapped_deck(text, header, netlist):
-    """The bench deck with the corner's header and netlist after its title line."""
-    title, _, body = text.partition("\n")
-    if not title.strip() or not body.strip():
-        raise AgreeError("the agreement deck has no title line or no body")
-    return f"{title}\n.include {header}\n.include {netlist}\n{inlined(body)}\n"
-
-
 def simulate(header, netlist, folder):
-    """Run the whole macro on the eight-sample sine in folder; ngspice must exit cleanly."""
-    deck = Path(folder) / "agree.sp"
-    deck.write_text(wrapped_deck(DECK.read_text(), header, netlist))
-    log = Path(folder) / "agree.log"
+    """Run the whole macro on the eight-sample sine in folder/agree, and return that folder."""
     print("agree: whole macro on the eight-sample sine", file=sys.stderr, flush=True)
-    with open(log, "w") as handle:
-        run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    errors = [line for line in log.read_text().splitlines() if line.lstrip().lower().startswith("error")]
-    if run.returncode != 0 or errors:
-        reason = errors[0].strip() if errors else f"exit code {run.returncode}"
-        raise AgreeError(f"ngspice failed on the agreement deck ({reason}); see {log}")
+    blocks.run_bench(DECK, header, netlist, folder)
+    return Path(folder) / DECK.stem
 
 
 def agreement(transistor, model):
@@ -69,9 +39,6 @@ def agreement(transistor, model):
 
 
 def main():
-    from model import blocks
-    from model.timesar_model import convert
-
     try:
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
@@ -87,8 +54,8 @@ def main():
                                             blocks.Corner.from_environment())
 
         # Convert the same samples on transistors and in the model
-        simulate(header, netlist, folder)
-        table, instants, codes, _ = conversions(folder, expected=SAMPLES, bench="agree")
+        run = simulate(header, netlist, folder)
+        table, instants, codes, _ = conversions(run, expected=SAMPLES, bench="agree")
         inputs = waves.at(table["time"], table["v(sig)"], instants + parameters.aperture)
         predicted = convert(inputs, parameters, noise=False, mismatch=False)
         rms, largest = agreement(codes, predicted)

@@ -52,15 +52,12 @@ def progress(text):
 
 
 # Run one deck
-def run_deck(name, header, netlist, folder, includes=()):
-    """Write a wrapper around model/NAME.sp, run it in its own folder, and return ngspice's output."""
+def run_text(name, text, folder):
+    """Run a whole deck in folder/NAME and return ngspice's output; any error fails."""
     folder = Path(folder) / name
     folder.mkdir(parents=True, exist_ok=True)
-    lines = [f"* model block run {name}", f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}"]
-    lines += [f".include {Path(path).resolve()}" for path in includes]
-    lines += [f".include {DECKS / (name + '.sp')}", ".end", ""]
     deck = folder / f"{name}.sp"
-    deck.write_text("\n".join(lines))
+    deck.write_text(text)
     progress(f"simulating {deck}")
     run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     output = run.stdout + run.stderr
@@ -72,6 +69,45 @@ def run_deck(name, header, netlist, folder, includes=()):
     if found:
         raise BlockError(f"ngspice reported '{found.group(0).strip()}' in {name}; see {log}")
     return output
+
+
+def run_deck(name, header, netlist, folder, includes=()):
+    """Run model/NAME.sp behind a wrapper that includes the corner's header and netlist."""
+    lines = [f"* model block run {name}", f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}"]
+    lines += [f".include {Path(path).resolve()}" for path in includes]
+    lines += [f".include {DECKS / (name + '.sp')}", ".end", ""]
+    return run_text(name, "\n".join(lines), folder)
+
+
+def inlined(text, root=ROOT):
+    """Text with $ROOT filled in and the project's own includes inlined.
+
+    ngspice leaves $ROOT unexpanded inside a model's quoted parameters (the
+    d_cosim library), so the project's files are read in here, as signoff does
+    for a plain deck.
+    """
+    lines = []
+    for line in text.replace("$ROOT", str(root)).splitlines():
+        fields = line.split()
+        if len(fields) == 2 and fields[0].lower() == ".include" and Path(fields[1]).is_relative_to(root):
+            lines.append(inlined(Path(fields[1]).read_text(), root))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
+def bench_deck(text, header, netlist):
+    """A plain bench deck with the corner's header and netlist after its title line."""
+    title, _, body = text.partition("\n")
+    if not title.strip() or not body.strip():
+        raise BlockError("the bench deck has no title line or no body")
+    return f"{title}\n.include {Path(header).resolve()}\n.include {Path(netlist).resolve()}\n{inlined(body)}\n"
+
+
+def run_bench(path, header, netlist, folder):
+    """Run one of the project's plain bench decks at the corner, in folder/STEM."""
+    path = Path(path)
+    return run_text(path.stem, bench_deck(path.read_text(), header, netlist), folder)
 
 
 def read_values(text, names):
@@ -249,8 +285,8 @@ def front_end_capacitances(figures):
 
 # Comparator offset
 def measure_offset(header, netlist, folder):
-    """Trip point of the comparator with its loads, in mV, from an 8-step bisection."""
-    return read_values(run_deck("offset", header, netlist, folder), ["vos_mv"])
+    """Trip point of the comparator with its loads, in mV, from the offset bench's bisection."""
+    return read_values(run_bench(ROOT / "benches" / "offset.sp", header, netlist, folder), ["vos_mv"])
 
 
 # Comparator noise

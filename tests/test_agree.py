@@ -4,7 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from analysis.agree import ROOT, AgreeError, agreement, wrapped_deck
+from analysis.agree import ROOT, AgreeError, agreement
+from model.blocks import BlockError, bench_deck
 
 CASES = Path(__file__).parent / "cases"
 
@@ -30,14 +31,16 @@ def test_no_codes_fail():
 
 
 def test_header_and_netlist_follow_the_title():
-    deck = wrapped_deck(f"title line\n.include $ROOT/tests/cases/agree_include.sp\n.end\n",
-                        "corner.spice", "cells.spice")
+    deck = bench_deck("title line\n.include $ROOT/tests/cases/agree_include.sp\n.end\n",
+                      "corner.spice", "cells.spice")
     lines = deck.splitlines()
-    assert lines[:3] == ["title line", ".include corner.spice", ".include cells.spice"]
+    assert lines[0] == "title line"
+    assert lines[1].startswith(".include ") and lines[1].endswith("corner.spice")
+    assert lines[2].startswith(".include ") and lines[2].endswith("cells.spice")
     assert f'simulation="{ROOT}/build/cosim/timesar_cosim.so"' in deck
     assert "$ROOT" not in deck
 
 
 def test_deck_without_body_fails():
-    with pytest.raises(AgreeError):
-        wrapped_deck("title only\n", "corner.spice", "cells.spice")
+    with pytest.raises(BlockError):
+        bench_deck("title only\n", "corner.spice", "cells.spice")
