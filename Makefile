@@ -2,6 +2,11 @@
 
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+# One thread a run: NumPy's OpenBLAS would otherwise take every core beside the
+# sign-off's parallel simulations.
+export OPENBLAS_NUM_THREADS := 1
+
 RTL := rtl/timesar_ctrl.sv rtl/timesar_cosim.sv
 COSIM := build/cosim/timesar_cosim.so
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell

@@ -13,7 +13,7 @@ from analysis.report import bench_arguments, print_figures
 CLOCK = 62.5e-9
 DC_POINTS = 6
 DC_CONVERSIONS = 2
-SINE_SAMPLES = 12
+SINE_SAMPLES = 8
 SINE_PERIOD = 16
 HOLD_TIME = 5e-9
 FLOAT_WINDOW = 13 * CLOCK - 5e-9

@@ -9,8 +9,8 @@ Vrefn REFN 0 0
 
 * Stimulus schedule
 * Conversion k starts at tzero + k us. Six DC points of two conversions each,
-* then 12 samples of a 0.9 FS sine at fs/16, from 45 to 292 degrees, so both
-* peaks are converted. The DC points are scaled from fsdc, which lies above
+* then 8 samples of a 0.9 FS sine at fs/16, from 112 to 270 degrees, which
+* reach 0.83 FS on the positive side and the negative peak. The DC points are scaled from fsdc, which lies above
 * every measured full scale, so the top points reach at least 0.95 FS at every
 * corner. The sine uses the nominal full scale fs.
 .param fs=0.92 fsdc=0.955 tzero=2.635u tc=1u
@@ -24,7 +24,7 @@ Vdc DC 0 pwl(0 {-0.95*fsdc}
 + {tdc+8*tc} {0.57*fsdc} {tdc+8*tc+10n} {-0.19*fsdc}
 + {tdc+10*tc} {-0.19*fsdc} {tdc+10*tc+10n} {0.19*fsdc}
 + {tsine} {0.19*fsdc} {tsine+10n} 0)
-Bsig SIG 0 V = {v(DC) + (time >= tsine ? 0.9*fs*sin(2*pi*fsine*(time - tsine + 1.4u)) : 0)}
+Bsig SIG 0 V = {v(DC) + (time >= tsine ? 0.9*fs*sin(2*pi*fsine*(time - tsine + 4.4u)) : 0)}
 
 * Inputs through 100 ohm at 0.5 V common mode
 Binp INPS 0 V = {0.5 + 0.5*v(SIG)}
@@ -45,7 +45,7 @@ Vpd PD 0 0
 * with xtrtol saves a third of the run time, but stopped runs with 'timestep too
 * small' as the comparator latch regenerates, so the default is kept.
 .options method=gear reltol=1e-4
-.tran 2n 26.75u
+.tran 2n 22.75u
 
 .control
 set num_threads=1

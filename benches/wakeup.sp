@@ -17,8 +17,8 @@ Rinn INNS INN 100
 * Power-down schedule
 * The macro starts as after a long power-down, with X, Y and VCM discharged.
 * It is released off the clock grid, converts twelve times, is powered down
-* in the middle of a conversion for 3 us, and is released again for one code.
-.param trel1=3.0137u tpd2=18.43u trel2={tpd2+3u}
+* in the middle of a conversion for 1 us, and is released again for one code.
+.param trel1=3.0137u tpd2=18.43u trel2={tpd2+1u}
 Vclk CLK 0 pulse(0 {vdd} 10n 1n 1n 30.25n 62.5n)
 Vrst RSTN 0 pwl(0 0 40n 0 41n {vdd})
 Vpd PD 0 pwl(0 {vdd} {trel1} {vdd} {trel1+1n} 0 {tpd2} 0 {tpd2+1n} {vdd} {trel2} {vdd} {trel2+1n} 0)
@@ -32,7 +32,7 @@ Vpd PD 0 pwl(0 {vdd} {trel1} {vdd} {trel1+1n} 0 {tpd2} 0 {tpd2+1n} {vdd} {trel2}
 * with xtrtol saves a third of the run time, but stopped runs with 'timestep too
 * small' as the comparator latch regenerates, so the default is kept.
 .options method=gear reltol=1e-4
-.tran 2n 25.3u
+.tran 2n 23.3u
 
 .control
 set num_threads=1

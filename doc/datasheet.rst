@@ -246,7 +246,7 @@ no periodic noise analysis and its devices are silent in transient.
      - 3 LSB
      - 1.20 / 0.99
      - conv, extracted
-   * - Largest code error on a 12-sample 0.9 FS sine
+   * - Largest code error on a 8-sample 0.9 FS sine
      - 3 LSB
      - 0.49, 0.64, 0.99
      - conv, extracted

@@ -139,9 +139,10 @@ Findings
        8 cores, with the conversion bench at 24 to 29 minutes a run against
        a 30-minute time-out. A 2-core machine would pass 120 minutes.
      - Breaks the CI budget
-     - Two conversions a DC point instead of six, 12 sine samples instead
+     - Two conversions a DC point instead of six, 8 sine samples instead
        of 16, the ramp in a bench of its own at the three corners only, the
-       wake-up's settled value from codes 8 to 11, and the default truncation
+       wake-up's settled value from codes 8 to 11, a second power-down of
+       1 us instead of 3 us in the wake-up bench, and the default truncation
        tolerance kept after relaxed ones stopped runs (Design failures, 'The
        sign-off simulations did not fit the CI budget').
      - The CI run of record, with the model, agreement, controller and

@@ -225,6 +225,21 @@ wake-up now begins. Silicon holds bit 9 in its reset state through the whole
 power-down, so this kick belongs to the bench's start alone. The wake-up
 figures at tt did not move (0.5 LSB, 3.58 us).
 
+A clean-clone CI run passed 150 core-minutes
+--------------------------------------------
+
+The CI run that added the offset bench's own deck to the model and agreement
+benches spent 152.0 core-minutes in simulation and took 27.3 minutes, against
+about 134 in the run before. The benches had not grown by more than 4
+core-minutes; every whole-macro run was 10 to 20 % slower on the shared
+machine (conv 9.7 to 10.5 minutes a run against 7.8 to 8.7). Trying KLU as
+the solver gave no gain on the agreement deck (3.1 minutes either way), so
+the time comes from the device models. The budget now keeps that spread in
+hand: the conversion bench's sine has 8 samples from 112 to 270 degrees
+instead of 12 from 45 to 292, which still reach 0.83 FS and the negative peak,
+the wake-up bench's second power-down lasts 1 us instead of 3 us, and NumPy
+runs on one thread beside the parallel simulations.
+
 Block design failures
 ---------------------
 

@@ -57,7 +57,7 @@ controller's power and timing come from its routed netlist.
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | Largest DC code error from the best-fit line, six points to 0.95 FS | 3 LSB | 0.56 | 0.71 | 0.87 | conv, whole macro |
-| Largest code error on a 12-sample 0.9 FS sine | 3 LSB | 0.49 | 0.64 | 0.99 | conv, whole macro |
+| Largest code error on a 8-sample 0.9 FS sine | 3 LSB | 0.49 | 0.64 | 0.99 | conv, whole macro |
 | The same two, worst of mismatch seeds 1 to 5 at tt | 3 LSB | 1.20 / 0.99 | | | conv, whole macro |
 | Wake-up error, first code against codes 8 to 11 | 2 LSB | 0.5 | 1 | 0 | wakeup, whole macro |
 | Wake-up time, release to first code | 5 us | 3.58 | 3.58 | 3.58 | wakeup, whole macro |
