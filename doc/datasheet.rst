@@ -42,11 +42,11 @@ block as a schematic.
      - VREF = 1.0 V, three corners
      - conv bench, macro
    * - In-band SNDR, OSR 16, -1 dBFS
-     - 70.3 to 71.5 dB
+     - 70.3 to 71.3 dB
      - worst of 20 mismatch seeds
      - model bench, model
    * - In-band SFDR, OSR 16
-     - 83.3 to 86.8 dB
+     - 84.1 to 85.7 dB
      - worst of 20 mismatch seeds
      - model bench, model
    * - Comparator noise
@@ -244,11 +244,11 @@ no periodic noise analysis and its devices are silent in transient.
      - conv, extracted
    * - The same over mismatch seeds 1 to 5 (tt), DC / sine
      - 3 LSB
-     - 1.20 / 0.99
+     - 1.20 / 0.82
      - conv, extracted
-   * - Largest code error on a 8-sample 0.9 FS sine
+   * - Largest code error on an 8-sample 0.9 FS sine
      - 3 LSB
-     - 0.49, 0.64, 0.99
+     - 0.64, 1.11, 0.44
      - conv, extracted
    * - Missing codes on a ramp of 0.5 LSB steps through zero
      - 0
@@ -296,11 +296,11 @@ no periodic noise analysis and its devices are silent in transient.
      - cmbuf_start, schematic
    * - In-band SNDR, OSR 16, -1 dBFS, worst of 20 seeds
      - 68 dB (70 stretch at tt)
-     - 70.8, 71.5, 70.3
+     - 70.8, 71.3, 70.3
      - model, parameters from extracted and schematic block runs
    * - In-band SFDR, worst of 20 seeds
      - 78 dB
-     - 85.3, 86.8, 83.3
+     - 85.1, 85.7, 84.1
      - model, as above
    * - Comparator noise, estimate from .noise
      - 0.5 mV

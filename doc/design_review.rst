@@ -37,7 +37,7 @@ Findings
      - Row missing_codes on the ramp bench (twelve steps of 0.5 LSB through
        zero): 0 at every corner. A copy without XCP0 gave 2 missing codes
        at tt and missed the row. Row sndr on the model bench, which
-       converts bit 0 as the controller does: 70.8, 71.5 and 70.3 dB, worst of
+       converts bit 0 as the controller does: 70.8, 71.3 and 70.3 dB, worst of
        20 mismatch seeds.
    * - R2
      - The power-down synchroniser and clock gate were clocked in power-down
@@ -146,8 +146,8 @@ Findings
        tolerance kept after relaxed ones stopped runs (Design failures, 'The
        sign-off simulations did not fit the CI budget').
      - The CI run of record, with the model, agreement, controller and
-       flow benches and four planted faults: 133.8 core-minutes of
-       simulation and 24.5 minutes on 8 cores, every bench at least
+       flow benches and four planted faults: 147.5 core-minutes of
+       simulation and 28.3 minutes on 8 cores, every bench at least
        1.5 times inside its time-out (README, Verification).
    * - V2
      - The figures that covered R1, R3, R4, R5, R7, S1 and S2 were printed

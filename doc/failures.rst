@@ -238,7 +238,11 @@ the time comes from the device models. The budget now keeps that spread in
 hand: the conversion bench's sine has 8 samples from 112 to 270 degrees
 instead of 12 from 45 to 292, which still reach 0.83 FS and the negative peak,
 the wake-up bench's second power-down lasts 1 us instead of 3 us, and NumPy
-runs on one thread beside the parallel simulations.
+runs on one thread beside the parallel simulations. The next clean-clone run
+still spent 147.5 core-minutes and 28.3 minutes, because the machine was
+slower again (the wake-up bench took 5.8 to 6.4 minutes a run for its shorter
+stimulus, against 5.4 to 5.9 for the longer one two runs before). The budget
+holds, with little margin on this machine.
 
 Block design failures
 ---------------------

@@ -57,8 +57,8 @@ controller's power and timing come from its routed netlist.
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | Largest DC code error from the best-fit line, six points to 0.95 FS | 3 LSB | 0.56 | 0.71 | 0.87 | conv, whole macro |
-| Largest code error on a 8-sample 0.9 FS sine | 3 LSB | 0.49 | 0.64 | 0.99 | conv, whole macro |
-| The same two, worst of mismatch seeds 1 to 5 at tt | 3 LSB | 1.20 / 0.99 | | | conv, whole macro |
+| Largest code error on an 8-sample 0.9 FS sine | 3 LSB | 0.64 | 1.11 | 0.44 | conv, whole macro |
+| The same two, worst of mismatch seeds 1 to 5 at tt | 3 LSB | 1.20 / 0.82 | | | conv, whole macro |
 | Wake-up error, first code against codes 8 to 11 | 2 LSB | 0.5 | 1 | 0 | wakeup, whole macro |
 | Wake-up time, release to first code | 5 us | 3.58 | 3.58 | 3.58 | wakeup, whole macro |
 | Offset sigma, 20 seeds, with its loads | 4 mV | 3.65 | | | offset |
@@ -66,8 +66,8 @@ controller's power and timing come from its routed netlist.
 | Power-down current | 1 uA | 0.069 | | | power, whole macro and routed controller |
 | Common-mode buffer phase margin | 45 deg | 83.9 | 80.6 | 85.1 | cmbuf_loop |
 | Common-mode buffer start-up to 5 mV | 2.5 us | 1.08 | 1.63 | 0.67 | cmbuf_start |
-| In-band SNDR, OSR 16, -1 dBFS, worst of 20 seeds | at least 68 dB (70 stretch at tt) | 70.8 | 71.5 | 70.3 | model |
-| In-band SFDR, worst of 20 seeds | at least 78 dB | 85.3 | 86.8 | 83.3 | model |
+| In-band SNDR, OSR 16, -1 dBFS, worst of 20 seeds | at least 68 dB (70 stretch at tt) | 70.8 | 71.3 | 70.3 | model |
+| In-band SFDR, worst of 20 seeds | at least 78 dB | 85.1 | 85.7 | 84.1 | model |
 | Comparator noise, estimate from .noise | 0.5 mV | 0.235 | 0.187 | 0.264 | model |
 | Model against transistors, eight-sample sine, rms | 1 LSB | 0.61 | 0.35 | 0.50 | agree, whole macro and model |
 | Conversions where the controller differs from its reference | 0 | 0 | | | ctrl, Icarus |
@@ -122,7 +122,7 @@ integrating state, integrated over its integration time, because ngspice has
 no periodic noise analysis and its devices are silent in transient. The
 latch's own noise is left out. The SNDR and SFDR rows rest on this estimate.
 The worst SFDR bin at every corner is comparator flicker noise near DC, not a
-spur. With the flicker left out, the SFDR is 91.2, 91.3 and 86.6 dB at tt,
+spur. With the flicker left out, the SFDR is 91.3, 91.8 and 86.7 dB at tt,
 ss_cold and ff_hot.
 
 | Model figure | tt | ss_cold | ff_hot |
@@ -176,24 +176,27 @@ crossed corners (`make crossed`).
 (`make rtl-test`), the tests of the measurements and the model (pytest), and
 `signoff run` on signoff/cap_array.toml and signoff/timesar.toml. The run of
 record was made by .ci/run on a clean clone with an empty HOME, on 8 cores.
-It took 24.5 minutes, of which 2.1 in the controller's OpenROAD flow and 18.8
-in the sign-off's simulations, and spent 133.8 core-minutes in simulation.
+It took 28.3 minutes, of which 2.6 in the controller's OpenROAD flow, 21.2 in
+the sign-off's benches and 3.1 in its faults, and spent 147.5 core-minutes in
+simulation. The same benches have taken from 130 to 152 core-minutes on this
+machine from one run to the next (Design failures, 'A clean-clone CI run passed
+150 core-minutes'), so the budget holds with little margin here.
 
 | Bench | Runs | Minutes a run | Time-out (minutes) | Core-minutes |
 |---|---|---|---|---|
-| conv | 8 (3 corners, 5 samples at tt) | 7.8 to 8.7 | 30 | 65.8 |
-| ramp | 3 | 4.1 to 4.6 | 15 | 13.4 |
-| wakeup | 3 | 5.4 to 5.9 | 20 | 16.9 |
-| power | 1 | 5.6 | 20 | 5.6 |
-| agree | 3 | 3.6 to 4.0 | 15 | 11.4 |
-| model | 3 | 1.2 to 1.3 | 5 | 3.7 |
-| offset | 20 samples at tt | 0.3 to 0.7 | 30 | 10.8 |
-| comparator | 3 | 0.7 | 30 | 2.2 |
+| conv | 8 (3 corners, 5 samples at tt) | 8.0 to 8.9 | 30 | 67.9 |
+| ramp | 3 | 5.3 to 6.3 | 15 | 17.1 |
+| wakeup | 3 | 5.8 to 6.4 | 20 | 18.3 |
+| power | 1 | 5.9 | 20 | 5.9 |
+| agree | 3 | 4.0 to 4.6 | 15 | 12.9 |
+| model | 3 | 1.4 | 5 | 4.1 |
+| offset | 20 samples at tt | 0.4 to 0.8 | 30 | 13.2 |
+| comparator | 3 | 0.9 to 1.0 | 30 | 2.8 |
 | cmbuf_loop, cmbuf_start | 3 each | under 0.1 | 30 | 0.3 |
 | ctrl, flow | 1 each | under 0.1 | 30 | 0.0 |
 | ratio (cap_array configuration) | 3 | under 0.1 | 30 | 0.1 |
-| faults: model at 3 corners, cmbuf_loop at 3, ctrl once | 7 | under 0.1 to 1.3 | | 3.8 |
-| all | 62 | | | 133.8 |
+| faults: model at 3 corners, cmbuf_loop at 3, ctrl once | 7 | under 0.1 to 1.5 | | 4.7 |
+| all | 62 | | | 147.5 |
 
 A run is one corner or one mismatch sample. Every run finishes at least 1.5
 times inside its time-out. The ctrl and flow benches take seconds, because
@@ -213,6 +216,16 @@ place of 4 um) was tried first as the fourth fault and was not caught: the
 model bench, run at the three corners on a patched copy, read only 0.26 to
 0.34 mV, because the drain junctions and wiring of the first stage load it
 about as much as the 24 fF capacitors do.
+
+Each bench of this landing was shown once by hand to fail without a working
+block. The model bench exits 1 with the comparator's input pair dead ('no
+valid trip point'), and its noise row fails with the narrow pair above. The
+agree bench exits 1 with the comparator's tail switched off, at its offset
+run, and its first run, before the model had its sampling aperture, missed
+the row with 1.17 LSB rms at tt. The ctrl bench counted 53 mismatches with a
+wake-up one cycle short and 116 unknown outputs with DOUT's reset removed,
+and the flow bench gave -10.5 ns of setup slack with a 40 ns comparator
+delay in a scratch constraint file.
 
 Only `SIGNOFF PASS` is signed off. Both configurations end `SIGNOFF PASS`.
 signoff/pending, which CI prints, holds the second channel, which is not
