@@ -20,6 +20,17 @@ FLOAT_WINDOW = 13 * CLOCK - 5e-9
 BITS = [f"dout{bit}" for bit in range(10, -1, -1)]
 
 
+def sampling_instants(samples, valid_times, bench):
+    """The PHI1 falling edge 13 cycles before each DVALID, one for each."""
+    instants = []
+    for valid_time in valid_times:
+        earlier = samples[(samples < valid_time) & (samples > valid_time - 16 * CLOCK)]
+        if len(earlier) != 1 or abs(valid_time - earlier[0] - 13 * CLOCK) > 0.2 * CLOCK:
+            raise SystemExit(f"{bench}: no sampling instant 13 cycles before the code at {valid_time:.6g} s")
+        instants.append(earlier[0])
+    return np.array(instants)
+
+
 def conversions(folder, expected=DC_POINTS * DC_CONVERSIONS + SINE_SAMPLES, bench="conv"):
     """Codes paired with their sampling instants and sampled inputs."""
     with open(os.path.join(folder, "codes.txt")) as handle:
@@ -29,17 +40,10 @@ def conversions(folder, expected=DC_POINTS * DC_CONVERSIONS + SINE_SAMPLES, benc
     phi1 = table["v(phi1)"]
     samples = waves.crossings(time, phi1, 0.5 * phi1.max(), -1)
 
-    # Pair each code with the sampling instant 13 cycles before its DVALID
     if len(captured) < expected:
         raise SystemExit(f"{bench}: {len(captured)} codes captured, {expected} expected")
     captured = captured[:expected]
-    instants = []
-    for valid_time, _ in captured:
-        earlier = samples[(samples < valid_time) & (samples > valid_time - 16 * CLOCK)]
-        if len(earlier) != 1 or abs(valid_time - earlier[0] - 13 * CLOCK) > 0.2 * CLOCK:
-            raise SystemExit(f"{bench}: no sampling instant 13 cycles before the code at {valid_time:.6g} s")
-        instants.append(earlier[0])
-    instants = np.array(instants)
+    instants = sampling_instants(samples, [valid_time for valid_time, _ in captured], bench)
     values = np.array([code for _, code in captured])
     inputs = waves.at(time, table["v(sig)"], instants)
     return table, instants, values, inputs
@@ -75,8 +79,8 @@ def figures(table, instants, values, inputs):
 
     # Compare the first sample after each DC step with the last
     time = table["time"]
-    held = (waves.at(time, table["v(xadc.yp)"] - table["v(xadc.xp)"], instants)
-            - waves.at(time, table["v(xadc.yn)"] - table["v(xadc.xn)"], instants))
+    held = (waves.at(time, table["v(xadc.xch.yp)"] - table["v(xadc.xch.xp)"], instants)
+            - waves.at(time, table["v(xadc.xch.yn)"] - table["v(xadc.xch.xn)"], instants))
     error = held - inputs
     steps = [abs(error[point * DC_CONVERSIONS] - error[(point + 1) * DC_CONVERSIONS - 1])
              for point in range(DC_POINTS)]
@@ -86,21 +90,21 @@ def figures(table, instants, values, inputs):
     start = instants[0] - 3 * CLOCK
     length = instants[-1] + FLOAT_WINDOW - start
     lows, highs = zip(*(waves.sustained_extremes(time, table[node], [start], length, HOLD_TIME)
-                        for node in ("v(xadc.xp)", "v(xadc.xn)")))
+                        for node in ("v(xadc.xch.xp)", "v(xadc.xch.xn)")))
     result["x_min_v"] = min(lows)
     result["x_max_v"] = max(highs)
 
     # Find the Y levels held for 5 ns while Y floats
     lows, highs = zip(*(waves.sustained_extremes(time, table[node], instants, FLOAT_WINDOW, HOLD_TIME)
-                        for node in ("v(xadc.yp)", "v(xadc.yn)")))
+                        for node in ("v(xadc.xch.yp)", "v(xadc.xch.yn)")))
     result["y_min_v"] = min(lows)
     result["y_max_v"] = max(highs)
 
     # Gate oxide of the input and transfer switches, held for 5 ns or more
-    pairs = [("v(xadc.xs1p.g)", "v(inp)"), ("v(xadc.xs1p.g)", "v(xadc.yp)"),
-             ("v(xadc.xs1n.g)", "v(inn)"), ("v(xadc.xs1n.g)", "v(xadc.yn)"),
-             ("v(xadc.xs2.g)", "v(xadc.xp)"), ("v(xadc.xs2.g)", "v(xadc.xn)"),
-             ("v(xadc.xs2.g)", "v(vcm)")]
+    pairs = [("v(xadc.xch.xs1p.g)", "v(inp)"), ("v(xadc.xch.xs1p.g)", "v(xadc.xch.yp)"),
+             ("v(xadc.xch.xs1n.g)", "v(inn)"), ("v(xadc.xch.xs1n.g)", "v(xadc.xch.yn)"),
+             ("v(xadc.xch.xs2.g)", "v(xadc.xch.xp)"), ("v(xadc.xch.xs2.g)", "v(xadc.xch.xn)"),
+             ("v(xadc.xch.xs2.g)", "v(vcm)")]
     result["oxide_max_v"] = max(
         waves.sustained_max(time, np.abs(table[gate] - table[terminal]), HOLD_TIME)
         for gate, terminal in pairs)

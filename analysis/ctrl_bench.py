@@ -10,14 +10,21 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = ("tests/rtl/ctrl_tb.sv", "rtl/timesar_ctrl.sv")
 FIGURES = ("mismatches", "conversions", "unknown_outputs")
+CONFIGURATIONS = (("single", 1), ("dual", 2))
 
 
-def read_figures(text):
-    """Counts that the testbench prints last; each must be there once, as a whole number."""
+def read_figures(text, channels):
+    """Counts that the testbench prints last; each must be there once, as a whole number.
+
+    The testbench also prints the number of channels it was built with, which
+    must be the one asked for, because Icarus ignores -P for a top module of
+    another name.
+    """
+    names = ("channels", *FIGURES)
     figures = {}
     for line in text.splitlines():
         match = re.match(r"(\w+)\s*=(.*)", line)
-        if not match or match.group(1) not in FIGURES:
+        if not match or match.group(1) not in names:
             continue
         name, value = match.group(1), match.group(2).strip()
         if not re.fullmatch(r"\d+", value):
@@ -25,9 +32,21 @@ def read_figures(text):
         if name in figures:
             raise SystemExit(f"ctrl: {name} is given twice")
         figures[name] = int(value)
-    missing = [name for name in FIGURES if name not in figures]
+    missing = [name for name in names if name not in figures]
     if missing:
         raise SystemExit(f"ctrl: {', '.join(missing)} missing")
+    built = figures.pop("channels")
+    if built != channels:
+        raise SystemExit(f"ctrl: the testbench ran with channels = {built}, not {channels}")
+    return figures
+
+
+def combine(results):
+    """Sum each count over the configurations, and keep each configuration's own."""
+    figures = {name: sum(counts[name] for counts in results.values()) for name in FIGURES}
+    for configuration, counts in results.items():
+        for name in FIGURES:
+            figures[f"{name}_{configuration}"] = counts[name]
     return figures
 
 
@@ -51,19 +70,26 @@ def step(command, log, what):
     return "".join(lines)
 
 
-def run(folder, sources=SOURCES):
-    folder = Path(folder).resolve()
+def run_configuration(folder, sources, name, channels):
     folder.mkdir(parents=True, exist_ok=True)
     image = folder / "ctrl_tb.vvp"
     image.unlink(missing_ok=True)
 
     # Compile the testbench with the RTL
-    step(["iverilog", "-g2012", "-o", str(image), *sources], folder / "iverilog.log",
-         "compiling " + " ".join(sources))
+    step(["iverilog", "-g2012", f"-Pctrl_tb.CHANNELS={channels}", "-o", str(image), *sources],
+         folder / "iverilog.log", f"{name}: compiling {' '.join(sources)} with CHANNELS = {channels}")
 
     # Simulate
-    output = step(["vvp", "-n", str(image)], folder / "ctrl_tb.log", "simulating")
-    return read_figures(output)
+    output = step(["vvp", "-n", str(image)], folder / "ctrl_tb.log", f"{name}: simulating")
+    return read_figures(output, channels)
+
+
+def run(folder, sources=SOURCES, configurations=CONFIGURATIONS):
+    folder = Path(folder).resolve()
+    results = {}
+    for name, channels in configurations:
+        results[name] = run_configuration(folder / name, sources, name, channels)
+    return combine(results)
 
 
 def main(argv=None):

@@ -1,4 +1,4 @@
-# Routing and timing of the routed controller
+# Routing and timing of the routed controllers
 
 import argparse
 import json
@@ -10,10 +10,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-RUN = Path("ihp-sg13g2", "timesar_ctrl", "base")
-RESULTS = ROOT / "build" / "flow" / "results" / RUN
-LOGS = ROOT / "build" / "flow" / "logs" / RUN
-REPORTS = ROOT / "build" / "flow" / "reports" / RUN
+DESIGNS = {
+    "single": ("timesar_ctrl", ROOT / "build" / "flow"),
+    "dual": ("timesar_dual_ctrl", ROOT / "build" / "flow_dual"),
+}
 SDC = ROOT / "flow" / "timesar_ctrl.sdc"
 SCRIPT = ROOT / "flow" / "timing.tcl"
 CORNERS = {
@@ -96,6 +96,14 @@ def worst_over_corners(slacks):
     return {kind: min(corner[kind] for corner in slacks.values()) for kind in ("setup", "hold")}
 
 
+def worst_over_designs(designs):
+    """Smallest setup and hold slack over the designs and each design's corners."""
+    if not designs:
+        raise SystemExit("flow: no design was timed")
+    worst = [worst_over_corners(slacks) for slacks in designs.values()]
+    return {kind: min(figures[kind] for figures in worst) for kind in ("setup", "hold")}
+
+
 def run(command, log, what, environment=None):
     """Run one tool from the project's root, keep its output, and stop on any failure."""
     print(f"flow: {what}", file=sys.stderr)
@@ -118,54 +126,82 @@ def read_text(path):
         raise SystemExit(f"flow: cannot read {path}: {error}") from None
 
 
+def count_violations(report, metrics):
+    """DRC violations and antenna-violating nets from a design's DRC report and route metrics."""
+    drc = count_drc(read_text(report))
+    metric_drc, antenna = route_metrics(read_text(metrics))
+    if metric_drc != drc:
+        raise SystemExit(f"flow: {report} gives {drc} DRC violations, route metrics {metric_drc}")
+    return drc, antenna
+
+
+def total_violations(violations):
+    """DRC violations and antenna nets summed over the designs."""
+    if not violations:
+        raise SystemExit("flow: no design was checked")
+    return tuple(sum(counts[index] for counts in violations.values()) for index in (0, 1))
+
+
+def time_corners(design, work, folder, label):
+    """Worst setup and hold slack of one routed design at each corner, one corner a run."""
+    flow_home = os.environ.get("FLOW_HOME")
+    if not flow_home:
+        raise SystemExit("flow: FLOW_HOME must name the ORFS flow folder")
+    results = work / "results" / "ihp-sg13g2" / design / "base"
+    slacks = {}
+    for corner, liberty in CORNERS.items():
+        environment = dict(os.environ, DESIGN_NAME=design, SDC=str(SDC),
+                           NETLIST=str(results / "6_final.v"), SPEF=str(results / "6_final.spef"),
+                           LIBERTY=str(Path(flow_home, "platforms", "ihp-sg13g2", "lib", liberty)))
+        for name in ("SDC", "NETLIST", "SPEF", "LIBERTY"):
+            if not Path(environment[name]).is_file():
+                raise SystemExit(f"flow: {environment[name]} is missing")
+        output = run(["sta", "-no_init", "-exit", str(SCRIPT)], folder / f"sta_{label}_{corner}.log",
+                     f"OpenSTA on {design} at the {corner} corner", environment)
+        figures = read_slacks(output)
+        if figures["unannotated"] or figures["partial"]:
+            raise SystemExit(f"flow: the SPEF leaves drivers of {design} unannotated at the {corner} corner")
+        slacks[corner] = figures
+        print(f"flow: {design} {corner} setup {figures['setup']:.4f} ns, hold {figures['hold']:.4f} ns",
+              file=sys.stderr)
+    return slacks
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Routing and timing of the routed controller")
+    parser = argparse.ArgumentParser(description="Routing and timing of the routed controllers")
     parser.add_argument("folder", nargs="?",
                         default=os.environ.get("SIGNOFF_DIR") or str(ROOT / "build" / "flow_report"))
     options = parser.parse_args(argv)
     folder = Path(options.folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
-    # Bring the routed controller up to date
-    run(["make", "--no-print-directory", "flow"], folder / "make.log", "make flow")
+    # Bring both routed controllers up to date, side by side
+    run(["make", "--no-print-directory", "-j2", "flow"], folder / "make.log", "make flow")
 
-    # Count routing violations
-    drc = count_drc(read_text(REPORTS / "5_route_drc.rpt"))
-    metric_drc, antenna = route_metrics(read_text(LOGS / "5_2_route.json"))
-    if metric_drc != drc:
-        raise SystemExit(f"flow: DRC report gives {drc} violations, route metrics {metric_drc}")
-    print(f"flow: {drc} DRC violations, {antenna} antenna nets", file=sys.stderr)
-
-    # Time each corner alone
-    flow_home = os.environ.get("FLOW_HOME")
-    if not flow_home:
-        raise SystemExit("flow: FLOW_HOME must name the ORFS flow folder")
-    slacks = {}
-    for corner, liberty in CORNERS.items():
-        environment = dict(os.environ, SDC=str(SDC), NETLIST=str(RESULTS / "6_final.v"),
-                           SPEF=str(RESULTS / "6_final.spef"),
-                           LIBERTY=str(Path(flow_home, "platforms", "ihp-sg13g2", "lib", liberty)))
-        for name in ("SDC", "NETLIST", "SPEF", "LIBERTY"):
-            if not Path(environment[name]).is_file():
-                raise SystemExit(f"flow: {environment[name]} is missing")
-        output = run(["sta", "-no_init", "-exit", str(SCRIPT)], folder / f"sta_{corner}.log",
-                     f"OpenSTA at the {corner} corner", environment)
-        figures = read_slacks(output)
-        if figures["unannotated"] or figures["partial"]:
-            raise SystemExit(f"flow: the SPEF leaves drivers unannotated at the {corner} corner")
-        slacks[corner] = figures
-        print(f"flow: {corner} setup {figures['setup']:.4f} ns, hold {figures['hold']:.4f} ns",
+    # Count routing violations and time each corner alone
+    violations = {}
+    timing = {}
+    for label, (design, work) in DESIGNS.items():
+        stem = Path("ihp-sg13g2", design, "base")
+        violations[label] = count_violations(work / "reports" / stem / "5_route_drc.rpt",
+                                             work / "logs" / stem / "5_2_route.json")
+        print(f"flow: {design} has {violations[label][0]} DRC violations, {violations[label][1]} antenna nets",
               file=sys.stderr)
+        timing[label] = time_corners(design, work, folder, label)
 
-    worst = worst_over_corners(slacks)
+    # Report the sums and the worst, then each design
+    drc, antenna = total_violations(violations)
+    worst = worst_over_designs(timing)
     print(f"route_violations = {drc + antenna}")
     print(f"drc_violations = {drc}")
     print(f"antenna_nets = {antenna}")
     print(f"setup_slack_ns = {worst['setup']:.4f}")
     print(f"hold_slack_ns = {worst['hold']:.4f}")
-    for corner, figures in slacks.items():
-        print(f"setup_slack_{corner}_ns = {figures['setup']:.4f}")
-        print(f"hold_slack_{corner}_ns = {figures['hold']:.4f}")
+    for label, slacks in timing.items():
+        print(f"route_violations_{label} = {sum(violations[label])}")
+        for corner, figures in slacks.items():
+            print(f"setup_slack_{label}_{corner}_ns = {figures['setup']:.4f}")
+            print(f"hold_slack_{label}_{corner}_ns = {figures['hold']:.4f}")
 
 
 if __name__ == "__main__":

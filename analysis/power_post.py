@@ -7,13 +7,17 @@ import sys
 
 from analysis.report import bench_arguments, print_figures, read_figures
 
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 STDCELL = os.path.join(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2", "libs.ref", "sg13g2_stdcell")
 LIBERTY = os.path.join(STDCELL, "lib", "sg13g2_stdcell_typ_1p20V_25C.lib")
-ROUTED = "build/flow/results/ihp-sg13g2/timesar_ctrl/base"
-NETLIST = os.path.join(ROUTED, "6_final.v")
-SPEF = os.path.join(ROUTED, "6_final.spef")
-SDC = "flow/timesar_ctrl.sdc"
-SCRIPT = "flow/power.tcl"
+SDC = os.path.join(ROOT, "flow", "timesar_ctrl.sdc")
+SCRIPT = os.path.join(ROOT, "flow", "power.tcl")
+
+# Routed design and flow folder of each controller
+CONTROLLERS = {
+    "single": ("timesar_ctrl", "flow"),
+    "dual": ("timesar_dual_ctrl", "flow_dual"),
+}
 
 
 def total_power(report):
@@ -40,12 +44,21 @@ def check_annotation(report):
             raise ValueError(f"the power report has {found[0]} {what}")
 
 
-def controller_power(vcd):
-    """Run OpenSTA on the routed controller with its parasitics and the given activity."""
-    for path in (LIBERTY, NETLIST, SPEF, SDC, vcd, SCRIPT):
+def controller_power(vcd, design="single"):
+    """Total and leakage power in watts of the routed single or dual controller, from OpenSTA
+    with its parasitics and the activity in vcd, a path from the project's root."""
+    if design not in CONTROLLERS:
+        raise SystemExit(f"power: no routed controller named {design!r}")
+    name, flow = CONTROLLERS[design]
+    routed = os.path.join(ROOT, "build", flow, "results", "ihp-sg13g2", name, "base")
+    netlist = os.path.join(routed, "6_final.v")
+    spef = os.path.join(routed, "6_final.spef")
+    vcd = os.path.join(ROOT, vcd)
+    for path in (LIBERTY, netlist, spef, SDC, vcd, SCRIPT):
         if not os.path.exists(path):
             raise SystemExit(f"power: {path} is missing; run make first")
-    environment = dict(os.environ, LIBERTY=LIBERTY, NETLIST=NETLIST, SPEF=SPEF, SDC=SDC, VCD=vcd)
+    environment = dict(os.environ, DESIGN_NAME=name, LIBERTY=LIBERTY, NETLIST=netlist, SPEF=spef,
+                       SDC=SDC, VCD=vcd)
     run = subprocess.run(["sta", "-no_init", "-exit", SCRIPT], env=environment,
                          capture_output=True, text=True, timeout=600)
     if run.returncode != 0:

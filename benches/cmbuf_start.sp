@@ -9,19 +9,35 @@ Vddt vddt 0 {vdd}
 Vreft ref_track 0 {vref}
 Rrefpt ref_track refpt 10
 Rrefnt refnt 0 10
+Vdddual vdddual 0 {vdd}
+Vrefdual ref_dual 0 {vref}
+Rrefpdual ref_dual refpdual 10
+Rrefndual refndual 0 10
+Vddtd vddtd 0 {vdd}
+Vreftd ref_track_dual 0 {vref}
+Rrefptd ref_track_dual refptd 10
+Rrefntd refntd 0 10
 
-* release power-down of the start-up copy at 1 us
+* release power-down of the start-up copies at 1 us
 Vpd cmpd 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 Vrun run 0 0
 
 * drive the inputs behind S1
-* The track copy gets a new sample at 1 us, 100 mV higher in common mode.
+* The track copies get a new sample at 1 us, 100 mV higher in common mode.
+* Every channel has its own source resistors, so the copies cannot load each
+* other through them.
 Vmid mid_source 0 0.5
 Rmid mid_source mid 100
+Rmida mid_source mida 100
+Rmidb mid_source midb 100
 Vinp inp_source 0 pwl(0 0.45 1u 0.45 1.001u 0.55)
 Rinp inp_source inp 100
+Rinpa inp_source inpa 100
+Rinpb inp_source inpb 100
 Vinn inn_source 0 pwl(0 0.45 1u 0.45 1.001u 0.55)
 Rinn inn_source inn 100
+Rinna inn_source inna 100
+Rinnb inn_source innb 100
 
 * start-up copy with S2 closed
 Xstart refp refn vcm cmpd vdd 0 cm_buffer
@@ -34,6 +50,26 @@ XCsps yps xps cap_cmim w=36.5u l=36.5u
 XCsns yns xns cap_cmim w=36.5u l=36.5u
 XS1ps mid yps 0 rppd w=1u l=9.46u
 XS1ns mid yns 0 rppd w=1u l=9.46u
+
+* dual start-up copy with S2 closed onto both channels
+Xstartd refpdual refndual vcmd cmpd vdddual 0 cm_buffer
+Cwstartd vcmd 0 200f
+XS2pad vcmd xpad 0 rppd w=1u l=5.56u
+XS2nad vcmd xnad 0 rppd w=1u l=5.56u
+XS2pbd vcmd xpbd 0 rppd w=1u l=5.56u
+XS2nbd vcmd xnbd 0 rppd w=1u l=5.56u
+XCdacpad xpad 0 cap_cmim w=32u l=32u
+XCdacnad xnad 0 cap_cmim w=32u l=32u
+XCdacpbd xpbd 0 cap_cmim w=32u l=32u
+XCdacnbd xnbd 0 cap_cmim w=32u l=32u
+XCspad ypad xpad cap_cmim w=36.5u l=36.5u
+XCsnad ynad xnad cap_cmim w=36.5u l=36.5u
+XCspbd ypbd xpbd cap_cmim w=36.5u l=36.5u
+XCsnbd ynbd xnbd cap_cmim w=36.5u l=36.5u
+XS1pad mida ypad 0 rppd w=1u l=9.46u
+XS1nad mida ynad 0 rppd w=1u l=9.46u
+XS1pbd midb ypbd 0 rppd w=1u l=9.46u
+XS1nbd midb ynbd 0 rppd w=1u l=9.46u
 
 * open S2 at 0.5 us and close it at 1 us
 * The gate follows the transfer cell's plan: VDD in cycle 0, then VCM + VDD.
@@ -59,18 +95,46 @@ XCsnt ynt xnt cap_cmim w=36.5u l=36.5u
 XS1pt inp ypt 0 rppd w=1u l=9.46u
 XS1nt inn ynt 0 rppd w=1u l=9.46u
 
+* dual track copy, both channels pushed the same way
+Xtrackd refptd refntd vcmtd run vddtd 0 cm_buffer
+Cwtrackd vcmtd 0 200f
+XS2ptad xptad phi2 vcmtd 0 sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XS2ntad xntad phi2 vcmtd 0 sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XS2ptbd xptbd phi2 vcmtd 0 sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XS2ntbd xntbd phi2 vcmtd 0 sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XCdacptad xptad bp cap_cmim w=32u l=32u
+XCdacntad xntad bn cap_cmim w=32u l=32u
+XCdacptbd xptbd bp cap_cmim w=32u l=32u
+XCdacntbd xntbd bn cap_cmim w=32u l=32u
+XCsptad yptad xptad cap_cmim w=36.5u l=36.5u
+XCsntad yntad xntad cap_cmim w=36.5u l=36.5u
+XCsptbd yptbd xptbd cap_cmim w=36.5u l=36.5u
+XCsntbd yntbd xntbd cap_cmim w=36.5u l=36.5u
+XS1ptad inpa yptad 0 rppd w=1u l=9.46u
+XS1ntad inna yntad 0 rppd w=1u l=9.46u
+XS1ptbd inpb yptbd 0 rppd w=1u l=9.46u
+XS1ntbd innb yntbd 0 rppd w=1u l=9.46u
+
 .control
 set num_threads=1
-save v(vcm) v(vcmt) v(xpt) v(xnt) vdd#branch vref#branch
-tran 1n 5u
+save v(vcm) v(vcmd) v(vcmt) v(vcmtd) v(xpt) v(xnt) vdd#branch vref#branch
+
+* Cap the step at 5 ns rather than 1 ns. The finer step moved no figure by
+* more than 0.1 mV or 1 ns and took three times as long.
+tran 1n 6u 0 5n
 
 * mark every measure as not run
 let pd_avg = -1
 let vcm_final = -1
 let drift = 1
 let t_settled = -1
+let vcmd_final = -1
+let drift_dual = 1
+let t_settled_dual = -1
 let vcmt_final = -1
 let vcmt_window = -1
+let vcmtd_final = -1
+let vcmtd_window = -1
 let x_low = 9
 let x_high = -9
 
@@ -79,23 +143,38 @@ let istart = -(i(vdd) + i(vref))
 meas tran pd_avg avg istart from=0.5u to=1u
 
 * settle time after release
-meas tran vcm_final avg v(vcm) from=4.5u to=5u
+meas tran vcm_final avg v(vcm) from=5.5u to=6u
 let vcm_error = abs(v(vcm) - vcm_final)
-meas tran drift max vcm_error from=4u to=5u
-meas tran t_settled when vcm_error=5m cross=last from=1u to=4.5u
+meas tran drift max vcm_error from=5u to=6u
+meas tran t_settled when vcm_error=5m cross=last from=1u to=5.5u
+meas tran vcmd_final avg v(vcmd) from=5.5u to=6u
+let vcmd_error = abs(v(vcmd) - vcmd_final)
+meas tran drift_dual max vcmd_error from=5u to=6u
+meas tran t_settled_dual when vcmd_error=5m cross=last from=1u to=5.5u
 
 * deviation at the end of the track window
 meas tran x_low find v(xpt) at=0.99u
 meas tran x_high find v(xnt) at=0.99u
-meas tran vcmt_final avg v(vcmt) from=4.5u to=5u
+meas tran vcmt_final avg v(vcmt) from=5.5u to=6u
 meas tran vcmt_window find v(vcmt) at=1.1875u
+meas tran vcmtd_final avg v(vcmtd) from=5.5u to=6u
+meas tran vcmtd_window find v(vcmtd) at=1.1875u
 
 * print what was measured
-if t_settled > 0 & vcm_final > 0 & drift < 2m
-  let startup_us = (t_settled - 1u) / 1u
+* A dead buffer leaves VCM at VSS, within 5 mV of its own final value from
+* the start, so a final level below 0.3 V counts as no start-up.
+if t_settled > 0 & vcm_final > 0.3 & drift < 2m & t_settled_dual > 0 & vcmd_final > 0.3 & drift_dual < 2m
+  let startup_single_us = (t_settled - 1u) / 1u
+  let startup_dual_us = (t_settled_dual - 1u) / 1u
+  let startup_us = startup_single_us
+  if startup_dual_us > startup_us
+    let startup_us = startup_dual_us
+  end
+  echo "startup_single_us = $&startup_single_us"
+  echo "startup_dual_us = $&startup_dual_us"
   echo "startup_us = $&startup_us"
 else
-  echo "start-up not measured or not settled by 4 us"
+  echo "start-up not measured, not settled by 5 us or below 0.3 V"
 end
 if pd_avg > -1
   let pd_ua = pd_avg / 1u
@@ -103,13 +182,19 @@ if pd_avg > -1
 else
   echo "power-down current not measured"
 end
-if vcmt_window > 0 & vcmt_final > 0
+if vcmt_window > 0 & vcmt_final > 0 & x_low < 9 & x_high > -9
   let track_dev_mv = abs(vcmt_window - vcmt_final) / 1m
   echo "track_dev_mv = $&track_dev_mv"
   echo "x_low_v = $&x_low"
   echo "x_high_v = $&x_high"
 else
   echo "track recovery not measured"
+end
+if vcmtd_window > 0 & vcmtd_final > 0
+  let track_dev_dual_mv = abs(vcmtd_window - vcmtd_final) / 1m
+  echo "track_dev_dual_mv = $&track_dev_dual_mv"
+else
+  echo "dual track recovery not measured"
 end
 .endc
 .end

@@ -31,4 +31,5 @@ Rcmpd acmpd CMPD 1k
 
 * Macro
 XADC VDD 0 REFP REFN INP INN VCM PHI1 PHI2 PHI2BOOST CLKC D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 D9SLOW CMPD OUTP OUTN timesar_analog
+.include $ROOT/cells/timesar_channel.spice
 .include $ROOT/cells/timesar_analog.spice

@@ -49,11 +49,11 @@ Vpd PD 0 0
 
 .control
 set num_threads=1
-save v(SIG) v(PHI1) v(VCM) v(xadc.xp) v(xadc.xn) v(xadc.yp) v(xadc.yn) v(INP) v(INN) v(xadc.xs1p.g) v(xadc.xs1n.g) v(xadc.xs2.g)
+save v(SIG) v(PHI1) v(VCM) v(xadc.xch.xp) v(xadc.xch.xn) v(xadc.xch.yp) v(xadc.xch.yn) v(INP) v(INN) v(xadc.xch.xs1p.g) v(xadc.xch.xs1n.g) v(xadc.xch.xs2.g)
 run
 eprint dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 dvalid > codes.txt
 set wr_singlescale
 set wr_vecnames
-wrdata wave.txt v(SIG) v(PHI1) v(VCM) v(xadc.xp) v(xadc.xn) v(xadc.yp) v(xadc.yn) v(INP) v(INN) v(xadc.xs1p.g) v(xadc.xs1n.g) v(xadc.xs2.g)
+wrdata wave.txt v(SIG) v(PHI1) v(VCM) v(xadc.xch.xp) v(xadc.xch.xn) v(xadc.xch.yp) v(xadc.xch.yn) v(INP) v(INN) v(xadc.xch.xs1p.g) v(xadc.xch.xs1n.g) v(xadc.xch.xs2.g)
 .endc
 .end

@@ -14,8 +14,10 @@ Binn INNS 0 V = {0.5 - 0.25*fs*sin(2*pi*31.25k*time)}
 Rinp INPS INP 100
 Rinn INNS INN 100
 
-* Convert from 3.6 us, power down at 16.43 us
-.param tpd=16.43u
+* Convert from 3.6 us, power down in a conversion at 13.93 us
+* The supply current settles to within 3 % of its final power-down level
+* 0.6 us after PD rises, so the last 2 us of a 3.6 us power-down are averaged.
+.param tpd=13.93u
 Vclk CLK 0 pulse(0 {vdd} 10n 1n 1n 30.25n 62.5n)
 Vrst RSTN 0 pwl(0 0 40n 0 41n {vdd})
 Vpd PD 0 pwl(0 0 {tpd} 0 {tpd+1n} {vdd})
@@ -28,7 +30,7 @@ Vpd PD 0 pwl(0 0 {tpd} 0 {tpd+1n} {vdd})
 * with xtrtol saves a third of the run time, but stopped runs with 'timestep too
 * small' as the comparator latch regenerates, so the default is kept.
 .options method=gear reltol=1e-4
-.tran 2n 24u
+.tran 2n 17.5u
 
 .control
 set num_threads=1
@@ -40,8 +42,8 @@ meas tran supply avg v(VDDS) from=3.635u to=13.635u
 meas tran reference avg v(REFPS) from=3.635u to=13.635u
 meas tran ivdd_active avg i(Vdd) from=3.635u to=13.635u
 meas tran iref_active avg i(Vrefp) from=3.635u to=13.635u
-meas tran ivdd_pd avg i(Vdd) from=22u to=24u
-meas tran iref_pd avg i(Vrefp) from=22u to=24u
+meas tran ivdd_pd avg i(Vdd) from=15.5u to=17.5u
+meas tran iref_pd avg i(Vrefp) from=15.5u to=17.5u
 let analog_uw = -1e6*(ivdd_active*supply + iref_active*reference)
 let vdd_uw = -1e6*ivdd_active*supply
 let ref_uw = -1e6*iref_active*reference

@@ -22,7 +22,7 @@ Rinn INNS INN 100
 Vclk CLK 0 pulse(0 {vdd} 10n 1n 1n 30.25n 62.5n)
 Vrst RSTN 0 pwl(0 0 40n 0 41n {vdd})
 Vpd PD 0 pwl(0 {vdd} {trel1} {vdd} {trel1+1n} 0 {tpd2} 0 {tpd2+1n} {vdd} {trel2} {vdd} {trel2+1n} 0)
-.ic v(xadc.xp)=0 v(xadc.xn)=0 v(xadc.yp)=0 v(xadc.yn)=0 v(VCM)=0
+.ic v(xadc.xch.xp)=0 v(xadc.xch.xn)=0 v(xadc.xch.yp)=0 v(xadc.xch.yn)=0 v(VCM)=0
 
 * Controller and macro
 .include $ROOT/benches/controller.inc
@@ -36,11 +36,11 @@ Vpd PD 0 pwl(0 {vdd} {trel1} {vdd} {trel1+1n} 0 {tpd2} 0 {tpd2+1n} {vdd} {trel2}
 
 .control
 set num_threads=1
-save v(PD) v(VCM) v(xadc.xp) v(xadc.xn)
+save v(PD) v(VCM) v(xadc.xch.xp) v(xadc.xch.xn)
 run
 eprint dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 dvalid > codes.txt
 set wr_singlescale
 set wr_vecnames
-wrdata wave.txt v(PD) v(VCM) v(xadc.xp) v(xadc.xn)
+wrdata wave.txt v(PD) v(VCM) v(xadc.xch.xp) v(xadc.xch.xn)
 .endc
 .end

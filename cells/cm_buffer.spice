@@ -42,9 +42,9 @@ XMnsink drive nbias VSS VSS sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.3
 * Keep the net names drive and shunt_gate, which the loop-gain bench probes
 * across XRgate.
 XRgate drive shunt_gate VSS rhigh w=0.5u l=0.5u ; 1.9 kohm probe point, pole above 500 MHz
-XMshunt VCM shunt_gate VSS VSS sg13_lv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; 8.8 uA at tt with drive 0.3 V below VCM at ss_cold
-XMsrc VCM pbias VDD VDD sg13_lv_pmos w=40u l=2u ng=20 as=8.2p ad=7.6p ps=52.2u pd=47.6u ; 9.5 uA at tt, sets the sourcing limit of VCM
-XCcomp drive VCM cap_cmim w=31.6u l=31.6u ; 1.5 pF, well damped with 7 pF on VCM and with 0.1 pF
+XMshunt VCM shunt_gate VSS VSS sg13_lv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; 18 uA at tt with drive 0.27 V below VCM at ss_cold
+XMsrc VCM pbias VDD VDD sg13_lv_pmos w=80u l=2u ng=40 as=15.8p ad=15.2p ps=99.8u pd=95.2u ; 19 uA at tt, the sourcing limit that recharges the dual macro's four X nodes after power-down
+XCcomp drive VCM cap_cmim w=31.6u l=31.6u ; 1.5 pF, well damped with 0.1 pF to 14 pF on VCM
 
 * clamp every node in power-down
 XMclvcm VCM pdown VSS VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; X nodes below 6 mV 0.11 us after CMPD rises

@@ -553,6 +553,12 @@ The bisection decided both ways at every corner (0 mV gave 0, and 8 mV gave
 Common-mode buffer (cmbuf_loop and cmbuf_start benches)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
+The buffer drives the single macro's two X nodes or the dual macro's four.
+These figures come from `signoff sim` runs of the two benches, one a corner,
+on the buffer with its source widened for the dual load (schematic). The
+phase margin row takes the worst of the single, dual and open-switch copies,
+and the start-up rows the worse of the single and dual loads.
+
 .. list-table::
    :header-rows: 1
 
@@ -566,58 +572,78 @@ Common-mode buffer (cmbuf_loop and cmbuf_start benches)
      - ff_hot_low
      - ss_cold_bcs
      - ff_hot_wcs
-   * - Phase margin (deg)
+   * - Phase margin, single load (deg)
      - >= 45
-     - 83.9
-     - 80.6
-     - 85.1
-     - 84.8
-     - 80.2
-     - 82.6
-     - 81.9
-     - 85.3
+     - 103.6
+     - 101.1
+     - 105.0
+     - 104.7
+     - 98.2
+     - 102.7
+     - 103.4
+     - 104.0
+   * - Phase margin, dual load (deg)
+     - >= 45
+     - 77.9
+     - 76.1
+     - 77.7
+     - 79.6
+     - 75.1
+     - 75.6
+     - 75.6
+     - 79.4
    * - VCM with S2 closed (V)
      - 0.56 to 0.64
-     - 0.5958
-     - 0.6085
-     - 0.5837
-     - 0.6086
-     - 0.5954
-     - 0.5835
-     - 0.6110
-     - 0.5786
-   * - Unity-gain frequency (MHz)
-     -
-     - 3.61
-     - 2.66
-     - 4.89
-     - 2.98
-     - 2.54
-     - 4.58
-     - 4.34
-     - 3.13
+     - 0.5973
+     - 0.6093
+     - 0.5861
+     - 0.6095
+     - 0.5973
+     - 0.5858
+     - 0.6120
+     - 0.5807
+   * - Unity-gain frequency, single load (MHz)
+     - 
+     - 6.30
+     - 4.73
+     - 8.38
+     - 5.39
+     - 4.26
+     - 7.74
+     - 7.68
+     - 5.40
+   * - Unity-gain frequency, dual load (MHz)
+     - 
+     - 3.10
+     - 2.36
+     - 4.12
+     - 2.59
+     - 2.22
+     - 3.91
+     - 3.75
+     - 2.68
    * - Loop gain at 1 kHz (dB)
-     -
-     - 47.6
-     - 49.4
-     - 46.0
-     - 50.3
-     - 45.8
-     - 45.3
+     - 
+     - 50.4
+     - 52.5
      - 48.8
-     - 46.1
+     - 53.2
+     - 48.7
+     - 48.3
+     - 51.6
+     - 49.3
    * - Supply current (uA)
-     -
-     - 10.41
-     - 5.83
-     - 17.75
-     - 6.71
-     - 8.96
-     - 16.23
-     - 9.10
-     - 11.75
+     - 
+     - 19.89
+     - 11.12
+     - 33.91
+     - 12.81
+     - 17.10
+     - 30.98
+     - 17.36
+     - 22.44
    * - Reference current (uA)
-     -
+     - 
      - 3.48
      - 2.28
      - 5.51
@@ -640,39 +666,61 @@ Common-mode buffer (cmbuf_loop and cmbuf_start benches)
      - ff_hot_low
      - ss_cold_bcs
      - ff_hot_wcs
-   * - Start-up to 5 mV (us)
+   * - Start-up to 5 mV, single load (us)
      - <= 2.5 and 2.0
-     - 1.077
-     - 1.629
-     - 0.673
-     - 1.569
-     - 1.349
-     - 0.690
-     - 0.841
-     - 1.310
-   * - VCM shift after X at its extremes (mV)
-     -
-     - 1.56
-     - 12.40
-     - 7.90
-     - 6.79
-     - 4.97
-     - 12.90
-     - 1.30
-     - 5.67
+     - 1.028
+     - 1.586
+     - 0.623
+     - 1.522
+     - 1.272
+     - 0.640
+     - 0.834
+     - 1.212
+   * - Start-up to 5 mV, dual load (us)
+     - <= 2.5 and 2.0
+     - 1.070
+     - 1.674
+     - 0.788
+     - 1.598
+     - 1.317
+     - 0.822
+     - 1.055
+     - 1.243
+   * - VCM shift after X at its extremes, single load (mV)
+     - 
+     - 3.65
+     - 9.56
+     - 5.10
+     - 3.37
+     - 3.47
+     - 11.46
+     - 5.53
+     - 4.47
+   * - VCM shift after X at its extremes, dual load (mV)
+     - 
+     - 0.58
+     - 16.74
+     - 10.00
+     - 7.79
+     - 13.20
+     - 14.08
+     - 0.11
+     - 4.37
    * - Power-down current (uA)
-     -
-     - 0.002
-     - 7.1e-05
-     - 0.05
-     - 0.00022
-     - 0.0043
-     - 0.044
-     - 7.1e-05
-     - 0.05
+     - 
+     - 0.0021
+     - 7.6e-05
+     - 0.054
+     - 0.00023
+     - 0.0047
+     - 0.048
+     - 7.6e-05
+     - 0.054
 
 The start-up figure is judged against both the 2.5 us limit and the 2.0 us
-budget.
+budget. With the narrower source of the first landing, the dual load took
+2.91 us at ss_cold (Design failures, 'The shared buffer started too slowly
+with the dual load').
 
 DAC drivers with the array (dac_settle bench)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

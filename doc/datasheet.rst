@@ -205,6 +205,44 @@ Keep PD high for at least one CLK cycle. The clock is gated by a plain AND
 gate, so a shorter PD pulse while CLK is high can add a clock edge without
 clearing the synchroniser and spoil one conversion.
 
+Dual macro
+----------
+
+timesar_dual holds two channels, A and B, with one common-mode buffer, one
+reference decoupling capacitor and one controller. Each channel has its own
+input switches, capacitor array, plate drivers and comparator. Both channels
+sample at the same PHI1 edge and convert in lockstep, so two quantities (for
+example laser bias and monitor photocurrent) are read at one instant. Each
+channel keeps its own stored LSB code, so the mismatch of each channel is
+shaped on its own. Conversion, timing, power-down and wake-up are those of the
+single macro.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 14 60
+
+   * - Port
+     - Kind
+     - Description
+   * - INPA, INNA, INPB, INNB
+     - analog in
+     - the two differential inputs, common mode 0.45 to 0.55 V
+   * - DOUTA[10:0], DOUTB[10:0]
+     - logic out
+     - the two results, two's complement, registered at the same edge
+   * - DVALID
+     - logic out
+     - high for one CLK cycle when both words are new
+   * - VDD, VSS, REFP, REFN, VCM, CLK, RST_N, PD
+     -
+     - as for the single macro; PD powers both channels down
+
+Both DACs draw their charge from REFP at the same edges. Drive REFP from a
+source of 200 ohm or less, the resistance at which the dual bench measures
+the crosstalk. After a long power-down the buffer recharges all four DAC top
+plates during the tracking part of the wake-up wait, and the first words come
+3.58 us after release, as in the single macro.
+
 Use
 ---
 

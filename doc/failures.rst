@@ -244,6 +244,55 @@ slower again (the wake-up bench took 5.8 to 6.4 minutes a run for its shorter
 stimulus, against 5.4 to 5.9 for the longer one two runs before). The budget
 holds, with little margin on this machine.
 
+The dual controller's outputs were scrambled in d_cosim
+-------------------------------------------------------
+
+The first dual macro run (dual bench at tt) gave PHI1 and CLKC as one pulse
+at the first DVALID and words such as +1023. The dual wrapper carried its 49
+outputs in one vector, which Verilator holds in a 64-bit word, and the
+d_cosim shim of ngspice reads each output bit with a shift of a 32-bit 1, so
+bits 32 to 48 read bits 0 to 16. The wrapper now carries two vectors of 26
+and 23 bits, the DAC side first, which vlnggen lists in that order.
+
+The shared buffer started too slowly with the dual load
+-------------------------------------------------------
+
+With the four X nodes of the dual macro on VCM, the start-up copy of the
+cmbuf_start bench reached 5 mV of its final level 2.91 us after release at
+ss_cold, against the 2.5 us row (schematic). Its class-A source gave 5.8 uA
+into about 14.5 pF, so VCM took 2.2 us to reach 0.6 V and overshot by
+19 mV with a phase margin of 59 degrees. XMsrc is now twice as wide, 19 uA at
+tt, which gives 1.67 us at ss_cold and a phase margin of 76 degrees with the
+dual load. It costs 11.4 uW of the single macro's active power.
+
+The dual bench's first crosstalk figure was the victim's own DAC
+----------------------------------------------------------------
+
+The first dual bench held channel A at +0.95 FS and read its sample from the
+residue at the bit-0 decision while B was quiet and then stepped between
++0.95 and -0.95 FS. It read 0.33 LSB at tt, over the 0.25 LSB budget, but
+two conversions with B quiet already differed by 0.34 LSB. At 0.95 FS the
+stored LSB code falls by 26 every conversion, so the victim's DAC takes new
+states each time, and its residue carries the static errors of those states.
+The victim now converts +0.5 LSB. That input keeps its stored code and its
+compensation state from one conversion to the next, with the search ending at
+code -512, the most unbalanced DAC state, where a reference error shows most.
+Each of its eleven decision levels is then compared with the same decision of
+the quiet conversion, which also catches a disturbance at an early decision.
+
+Trapezoidal integration stopped the conversion bench
+----------------------------------------------------
+
+The plan expected trapezoidal integration to save a fifth of every
+whole-macro run. On this machine the conversion bench at tt took 12.9 minutes
+with trap against 14.7 with gear, with the same codes, but the same deck at
+ss_cold stopped at 8.61 us with 'timestep too small', during a decision. A charge
+tolerance of 4e-14 (chgtol, default 1e-14) kept every code at tt and saved
+another quarter, but stopped the dual bench at tt in the same way, and 1e-13
+moved codes from the first DC point on. KLU gave the same codes, 7 % faster
+on the dual bench and 13 % slower on the conversion bench. Every deck keeps
+gear and the default tolerances.
+
 Block design failures
 ---------------------
 

@@ -3,7 +3,7 @@
 # Load the routed netlist
 read_liberty $::env(LIBERTY)
 read_verilog $::env(NETLIST)
-link_design timesar_ctrl
+link_design $::env(DESIGN_NAME)
 
 # Read the constraints ahead of the parasitics
 # OpenSTA times a load set after read_spef wrongly until the SPEF is read again.

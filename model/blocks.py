@@ -15,7 +15,7 @@ from model.timesar_model import BITS, Parameters
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = Path(__file__).resolve().parent
-TOP = ROOT / "cells" / "timesar_analog.spice"
+TOP_LEVELS = (ROOT / "cells" / "timesar_channel.spice", ROOT / "cells" / "timesar_analog.spice")
 
 # Input common mode of the decks and of the converter
 COMMON_MODE = 0.5
@@ -226,7 +226,7 @@ def kit_mismatch(header):
 # Front end
 def measure_front_end(header, netlist, folder):
     """Each bit's step at X and Y of both sides, with the analog top floating, and the array's own capacitances."""
-    output = run_deck("front_end", header, netlist, folder, [TOP])
+    output = run_deck("front_end", header, netlist, folder, TOP_LEVELS)
     names = ["vcm_v", "swing_v", "aperture_ns"] + [f"step_{node}_{bit}" for bit in range(BITS) for node in ("yp", "yn", "xp", "xn")]
     values = read_values(output, names)
 

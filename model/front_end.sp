@@ -67,7 +67,7 @@ XADC VDD 0 REFP REFN INP INN VCM PHI1 PHI2 PHI2BOOST CLKC D9 D8 D7 D6 D5 D4 D3 D
 
 .control
 set num_threads=1
-save v(xadc.yp) v(xadc.yn) v(xadc.xp) v(xadc.xn) v(REFP) v(VCM) v(PHI1) v(VDD) v(DIFF)
+save v(xadc.xch.yp) v(xadc.xch.yn) v(xadc.xch.xp) v(xadc.xch.xn) v(REFP) v(VCM) v(PHI1) v(VDD) v(DIFF)
 echo "front_end: sampling a ramp, then stepping each DAC bit with X and Y floating"
 tran 0.1n 950n 0 1n
 linearize
@@ -78,7 +78,7 @@ meas tran phi1_fall when v(PHI1)=$&half fall=1
 * find the sampling instant from the charge held on Cs
 * X is still held, so Y - X keeps the input of that instant.
 let hold = floor(95n/dt + 0.5)
-let held = v(xadc.yp)[hold] - v(xadc.xp)[hold] - v(xadc.yn)[hold] + v(xadc.xn)[hold]
+let held = v(xadc.xch.yp)[hold] - v(xadc.xch.xp)[hold] - v(xadc.xch.yn)[hold] + v(xadc.xch.xn)[hold]
 meas tran sampled when v(DIFF)=$&held rise=1
 let aperture_ns = 1e9*(sampled - phi1_fall)
 print aperture_ns
@@ -97,7 +97,7 @@ foreach bit 9 8 7 6 5 4 3 2 1 0
     let sense = -1
   end
   foreach node yp yn xp xn
-    let wave = v(xadc.{$node})
+    let wave = v(xadc.xch.{$node})
     let step = 0
     foreach edge 0 1
       let te = 150n + (2*index + $edge)*40n

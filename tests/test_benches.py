@@ -26,16 +26,16 @@ def ideal_conversions(full_scale=0.92, error_at=None, error=0.0):
     held = np.interp(time, instants, inputs)
     table = {
         "time": time,
-        "v(xadc.xp)": np.full_like(time, 0.6),
-        "v(xadc.xn)": np.full_like(time, 0.6),
-        "v(xadc.yp)": 0.5 + held / 2,
-        "v(xadc.yn)": 0.5 - held / 2,
+        "v(xadc.xch.xp)": np.full_like(time, 0.6),
+        "v(xadc.xch.xn)": np.full_like(time, 0.6),
+        "v(xadc.xch.yp)": 0.5 + held / 2,
+        "v(xadc.xch.yn)": 0.5 - held / 2,
         "v(vcm)": np.full_like(time, 0.6),
         "v(inp)": 0.5 + held / 2,
         "v(inn)": 0.5 - held / 2,
-        "v(xadc.xs1p.g)": 0.5 + held / 2 + 1.1,
-        "v(xadc.xs1n.g)": 0.5 - held / 2 + 1.1,
-        "v(xadc.xs2.g)": np.full_like(time, 1.8),
+        "v(xadc.xch.xs1p.g)": 0.5 + held / 2 + 1.1,
+        "v(xadc.xch.xs1n.g)": 0.5 - held / 2 + 1.1,
+        "v(xadc.xch.xs2.g)": np.full_like(time, 1.8),
     }
     return table, instants, values, inputs
 
@@ -77,8 +77,8 @@ def glitch(table, node, start, width, level):
 
 def test_x_and_y_levels_ignore_short_glitches():
     table, instants, values, inputs = ideal_conversions()
-    glitch(table, "v(xadc.xp)", instants[3] + 100e-9, 1e-9, -0.3)
-    glitch(table, "v(xadc.yn)", instants[5] + 200e-9, 1e-9, -0.4)
+    glitch(table, "v(xadc.xch.xp)", instants[3] + 100e-9, 1e-9, -0.3)
+    glitch(table, "v(xadc.xch.yn)", instants[5] + 200e-9, 1e-9, -0.4)
     result = conv_post.figures(table, instants, values, inputs)
     assert result["x_min_v"] == pytest.approx(0.6)
     assert result["y_min_v"] > -0.2
@@ -86,9 +86,9 @@ def test_x_and_y_levels_ignore_short_glitches():
 
 def test_x_and_y_levels_held_for_10_ns_are_caught():
     table, instants, values, inputs = ideal_conversions()
-    glitch(table, "v(xadc.xn)", instants[3] + 100e-9, 10e-9, -0.3)
-    glitch(table, "v(xadc.yp)", instants[5] + 200e-9, 10e-9, 1.45)
-    glitch(table, "v(xadc.yn)", instants[7] + 200e-9, 10e-9, -0.25)
+    glitch(table, "v(xadc.xch.xn)", instants[3] + 100e-9, 10e-9, -0.3)
+    glitch(table, "v(xadc.xch.yp)", instants[5] + 200e-9, 10e-9, 1.45)
+    glitch(table, "v(xadc.xch.yn)", instants[7] + 200e-9, 10e-9, -0.25)
     result = conv_post.figures(table, instants, values, inputs)
     assert result["x_min_v"] == pytest.approx(-0.3, abs=1e-6)
     assert result["x_max_v"] == pytest.approx(0.6)
@@ -98,7 +98,7 @@ def test_x_and_y_levels_held_for_10_ns_are_caught():
 
 def test_y_outside_its_float_windows_is_not_judged():
     table, instants, values, inputs = ideal_conversions()
-    glitch(table, "v(xadc.yp)", instants[5] - 100e-9, 10e-9, 1.45)
+    glitch(table, "v(xadc.xch.yp)", instants[5] - 100e-9, 10e-9, 1.45)
     result = conv_post.figures(table, instants, values, inputs)
     assert result["y_max_v"] < 1.0
 
@@ -109,8 +109,8 @@ def test_track_error_after_a_step_is_caught():
     time = table["time"]
     lsb = 0.92 / 512
     near = np.abs(time - instants[first]) < 2e-9
-    table["v(xadc.yp)"] = table["v(xadc.yp)"].copy()
-    table["v(xadc.yp)"][near] += 0.5 * lsb
+    table["v(xadc.xch.yp)"] = table["v(xadc.xch.yp)"].copy()
+    table["v(xadc.xch.yp)"][near] += 0.5 * lsb
     result = conv_post.figures(table, instants, values, inputs)
     assert result["track_err_lsb"] == pytest.approx(0.5, abs=0.05)
 

@@ -1,10 +1,10 @@
-# Flow bench parser tests
+# Flow bench and controller power tests
 
 from pathlib import Path
 
 import pytest
 
-from analysis import flow_report
+from analysis import flow_report, power_post
 
 CASES = Path(__file__).parent / "cases"
 
@@ -90,6 +90,69 @@ def test_negative_slack_is_the_worst():
 def test_no_corner_fails():
     with pytest.raises(SystemExit, match="no corner"):
         flow_report.worst_over_corners({})
+
+
+def test_worst_design_in_both_orders():
+    slow = flow_report.read_slacks((CASES / "flow_sta_slow.txt").read_text())
+    fast = flow_report.read_slacks((CASES / "flow_sta_fast.txt").read_text())
+    single = {"slow": slow, "fast": fast}
+    dual = {"slow": {"setup": 2.75, "hold": 0.4}, "fast": {"setup": 9.0, "hold": 0.125}}
+    for designs in ({"single": single, "dual": dual}, {"dual": dual, "single": single}):
+        assert flow_report.worst_over_designs(designs) == {"setup": 2.75, "hold": 0.125}
+    dual = {"slow": {"setup": 5.0, "hold": 0.6}, "fast": {"setup": 9.0, "hold": 0.3}}
+    for designs in ({"single": single, "dual": dual}, {"dual": dual, "single": single}):
+        assert flow_report.worst_over_designs(designs) == {"setup": 3.4163, "hold": 0.2881}
+
+
+def test_no_design_or_untimed_design_fails():
+    with pytest.raises(SystemExit, match="no design"):
+        flow_report.worst_over_designs({})
+    with pytest.raises(SystemExit, match="no corner"):
+        flow_report.worst_over_designs({"single": {"slow": {"setup": 1.0, "hold": 0.1}}, "dual": {}})
+
+
+def test_violations_of_one_design():
+    counts = flow_report.count_violations(CASES / "flow_drc_three.rpt", CASES / "flow_route_metrics.json")
+    assert counts == (3, 1)
+
+
+def test_report_and_metrics_that_disagree_fail():
+    with pytest.raises(SystemExit, match="gives 3 DRC violations, route metrics 0"):
+        flow_report.count_violations(CASES / "flow_drc_three.rpt", CASES / "flow_route_metrics_clean.json")
+
+
+def test_missing_route_report_fails(tmp_path):
+    with pytest.raises(SystemExit, match="cannot read"):
+        flow_report.count_violations(tmp_path / "5_route_drc.rpt", CASES / "flow_route_metrics.json")
+    with pytest.raises(SystemExit, match="cannot read"):
+        flow_report.count_violations(CASES / "flow_drc_three.rpt", tmp_path / "5_2_route.json")
+
+
+def test_violations_summed_over_designs():
+    for violations in ({"single": (3, 1), "dual": (0, 2)}, {"dual": (0, 2), "single": (3, 1)}):
+        assert flow_report.total_violations(violations) == (3, 3)
+    with pytest.raises(SystemExit, match="no design"):
+        flow_report.total_violations({})
+
+
+def test_untimed_design_without_flow_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("FLOW_HOME", raising=False)
+    with pytest.raises(SystemExit, match="FLOW_HOME"):
+        flow_report.time_corners("timesar_dual_ctrl", tmp_path, tmp_path, "dual")
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
+    with pytest.raises(SystemExit, match="is missing"):
+        flow_report.time_corners("timesar_dual_ctrl", tmp_path, tmp_path, "dual")
+
+
+def test_unknown_controller_fails():
+    with pytest.raises(SystemExit, match="no routed controller named 'triple'"):
+        power_post.controller_power("build/activity/active.vcd", design="triple")
+
+
+def test_controller_power_without_activity_fails(tmp_path):
+    for design in ("single", "dual"):
+        with pytest.raises(SystemExit, match="is missing"):
+            power_post.controller_power(str(tmp_path / "powerdown.vcd"), design)
 
 
 def test_failing_tool_stops_the_bench(tmp_path):

@@ -2,21 +2,24 @@
 
 `timescale 1ns / 1ps
 
-module reset_pulses_tb;
+module reset_pulses_tb #(
+    parameter int CHANNELS = 1
+);
 
   localparam real PERIOD = 62.5;
   localparam int MAX_REPORTS = 20;
+  localparam logic [9:0] DAC_RESET = 10'b10_0000_0000;
 
   logic clk = 1'b0;
   logic rst_n = 1'b1;
   logic pd = 1'b0;
-  logic outp = 1'b0;
-  logic outn = 1'b1;
+  logic [CHANNELS-1:0] outp = '0;
+  logic [CHANNELS-1:0] outn = '1;
   logic phi1, phi2, phi2_boost, clkc, d9_slow, cmpd, dvalid;
-  logic [9:0] d;
-  logic [10:0] dout;
+  logic [CHANNELS-1:0][9:0] d;
+  logic [CHANNELS-1:0][10:0] dout;
 
-  timesar_ctrl dut (
+  timesar_ctrl #(.CHANNELS(CHANNELS)) dut (
     .CLK(clk), .RST_N(rst_n), .PD(pd), .OUTP(outp), .OUTN(outn),
     .PHI1(phi1), .PHI2(phi2), .PHI2BOOST(phi2_boost), .CLKC(clkc), .D(d),
     .D9SLOW(d9_slow), .CMPD(cmpd), .DOUT(dout), .DVALID(dvalid)
@@ -30,6 +33,12 @@ module reset_pulses_tb;
   integer conversions = 0;
   bit armed = 1'b0;
 
+  // Name a port of one channel as the dual macro does
+  function automatic string port(input string name, input int channel);
+    if (CHANNELS == 1) return name;
+    return {name, channel == 0 ? "A" : "B"};
+  endfunction
+
   task automatic expect_true(input bit condition, input string message);
     checks++;
     if (!condition) begin
@@ -41,13 +50,21 @@ module reset_pulses_tb;
     end
   endtask
 
-  // Behavioural comparator
+  // Behavioural comparator of each channel
   // Y is kept in half LSB with an odd input, so it is never zero. While PHI2 is
   // high X is held and only the input reaches Y; once X floats, setting DAC bit
   // j moves Y down by 2^j LSB from the state at the moment PHI2 fell.
-  integer input_code = 0;
-  integer sampled_code = 0;
-  integer dac_at_float = 0;
+  integer input_code [CHANNELS];
+  integer sampled_code [CHANNELS];
+  integer dac_at_float [CHANNELS];
+
+  initial begin
+    for (int channel = 0; channel < CHANNELS; channel++) begin
+      input_code[channel] = 0;
+      sampled_code[channel] = 0;
+      dac_at_float[channel] = 0;
+    end
+  end
 
   function automatic integer dac_value(input logic [9:0] bits);
     integer sum = 0;
@@ -55,19 +72,21 @@ module reset_pulses_tb;
     return sum;
   endfunction
 
-  function automatic integer y_half();
-    integer y = 2 * sampled_code + 1;
-    if (!phi2) y -= 2 * (dac_value(d) - dac_at_float);
+  function automatic integer y_half(input int channel);
+    integer y = 2 * sampled_code[channel] + 1;
+    if (!phi2) y -= 2 * (dac_value(d[channel]) - dac_at_float[channel]);
     return y;
   endfunction
 
-  always @(negedge phi1) sampled_code = input_code;
-  always @(negedge phi2) if (!$isunknown(d)) dac_at_float = dac_value(d);
+  for (genvar channel = 0; channel < CHANNELS; channel++) begin : analog
+    always @(negedge phi1) sampled_code[channel] = input_code[channel];
+    always @(negedge phi2) if (!$isunknown(d[channel])) dac_at_float[channel] = dac_value(d[channel]);
 
-  always @(posedge clkc) begin
-    if (!$isunknown(d)) begin
-      outp <= #4 (y_half() > 0);
-      outn <= #4 !(y_half() > 0);
+    always @(posedge clkc) begin
+      if (!$isunknown(d[channel])) begin
+        outp[channel] <= #4 (y_half(channel) > 0);
+        outn[channel] <= #4 !(y_half(channel) > 0);
+      end
     end
   end
 
@@ -78,10 +97,17 @@ module reset_pulses_tb;
   bit pending_pre = 1'b0;
   integer pre_count = 0;
   integer search_count = 0;
-  bit pre_decision = 1'b0;
-  logic [9:0] search_bits = '0;
-  logic [8:0] previous_lsb = '0;
+  logic [CHANNELS-1:0] pre_decision = '0;
+  logic [9:0] search_bits [CHANNELS];
+  logic [8:0] previous_lsb [CHANNELS];
   bit previous_known = 1'b1;
+
+  initial begin
+    for (int channel = 0; channel < CHANNELS; channel++) begin
+      search_bits[channel] = '0;
+      previous_lsb[channel] = '0;
+    end
+  end
 
   always @(posedge clkc) begin
     pending = 1'b1;
@@ -94,7 +120,8 @@ module reset_pulses_tb;
         pre_decision = outp & ~outn;
         pre_count++;
       end else begin
-        if (search_count < 10) search_bits[9 - search_count] = outp & ~outn;
+        for (int channel = 0; channel < CHANNELS; channel++)
+          if (search_count < 10) search_bits[channel][9 - search_count] = outp[channel] & ~outn[channel];
         search_count++;
       end
       pending = 1'b0;
@@ -111,18 +138,18 @@ module reset_pulses_tb;
     pending = 1'b0;
     pre_count = 0;
     search_count = 0;
-    previous_lsb = '0;
+    for (int channel = 0; channel < CHANNELS; channel++) previous_lsb[channel] = '0;
     previous_known = 1'b1;
   end
 
-  // Check each word against the decisions
+  // Check each channel's word against its decisions
   // DOUT = Dsar + 512 * (1 - c) - L[n-1], with c = 0 after a positive
   // pre-comparison and L cleared by every reset.
   integer cut_words = 0;
 
   task automatic check_word();
-    integer dsar, compensation, reference;
-    conversions++;
+    integer dsar, compensation, reference, word;
+    conversions += CHANNELS;
     expect_true(pre_count == 1 && search_count == 10,
                 $sformatf("DVALID after %0d pre-comparisons and %0d search decisions",
                           pre_count, search_count));
@@ -131,17 +158,20 @@ module reset_pulses_tb;
       return;
     end
 
-    dsar = dac_value(search_bits) - 512;
-    compensation = pre_decision ? 0 : 1;
-    if (previous_known) begin
-      reference = dsar + 512 * (1 - compensation) - previous_lsb;
-      expect_true($signed(dout) == reference,
-                  $sformatf("DOUT %0d, decisions give %0d", $signed(dout), reference));
-      expect_true($signed(dout) == sampled_code,
-                  $sformatf("DOUT %0d for a sampled input of %0.1f LSB",
-                            $signed(dout), sampled_code + 0.5));
+    for (int channel = 0; channel < CHANNELS; channel++) begin
+      dsar = dac_value(search_bits[channel]) - 512;
+      compensation = pre_decision[channel] ? 0 : 1;
+      word = $signed(dout[channel]);
+      if (previous_known) begin
+        reference = dsar + 512 * (1 - compensation) - previous_lsb[channel];
+        expect_true(word == reference,
+                    $sformatf("%s %0d, decisions give %0d", port("DOUT", channel), word, reference));
+        expect_true(word == sampled_code[channel],
+                    $sformatf("%s %0d for a sampled input of %0.1f LSB", port("DOUT", channel),
+                              word, sampled_code[channel] + 0.5));
+      end
+      previous_lsb[channel] = search_bits[channel][8:0];
     end
-    previous_lsb = search_bits[8:0];
     previous_known = 1'b1;
   endtask
 
@@ -158,13 +188,15 @@ module reset_pulses_tb;
       $display("reset_pulses: DVALID at %0.3f ns cleared by a reset in the same time step",
                $realtime - 1.0);
     end
-    input_code = ($random(seed) & 1023) - 512;
+    for (int channel = 0; channel < CHANNELS; channel++)
+      input_code[channel] = ($random(seed) & 1023) - 512;
   end
 
   // Check the outputs against the power state
   // Icarus 13 can answer 1 for $isunknown of a concatenation that holds no x or
   // z, so the outputs are gathered on a net first.
-  wire [27:0] outputs = {phi1, phi2, phi2_boost, clkc, d, d9_slow, cmpd, dout, dvalid};
+  wire [7 + 21 * CHANNELS - 1:0] outputs = {phi1, phi2, phi2_boost, clkc, d, d9_slow, cmpd, dout,
+                                            dvalid};
 
   task automatic check_state();
     if (!armed) return;
@@ -177,7 +209,7 @@ module reset_pulses_tb;
                           phi2, clkc, dvalid));
     expect_true(!(pd && !cmpd), "CMPD low while PD is high");
     expect_true(!(pd && dvalid), "DVALID while PD is high");
-    expect_true(!(pd && (phi1 || phi2 || clkc || d != 10'b10_0000_0000)),
+    expect_true(!(pd && (phi1 || phi2 || clkc || d != {CHANNELS{DAC_RESET}})),
                 "outputs not in the power-down state while PD is high");
   endtask
 
@@ -237,6 +269,44 @@ module reset_pulses_tb;
     end
   endtask
 
+  // Split the hold state of the chosen channels from their DAC flops
+  // Each force takes the value once and holds it for 10 ns.
+  logic [CHANNELS-1:0] split_lanes = '0;
+  event split_compensation;
+  event split_lsb_code;
+
+  for (genvar channel = 0; channel < CHANNELS; channel++) begin : split
+    logic compensation;
+    logic [8:0] lsb_code;
+
+    always @(split_compensation) begin
+      if (split_lanes[channel]) begin
+        compensation = ~d[channel][9];
+        force dut.lane[channel].compensation = compensation;
+        #10 release dut.lane[channel].compensation;
+      end
+    end
+
+    always @(split_lsb_code) begin
+      if (split_lanes[channel]) begin
+        lsb_code = d[channel][8:0] ^ 9'd1;
+        force dut.lane[channel].lsb_code = lsb_code;
+        #10 release dut.lane[channel].lsb_code;
+      end
+    end
+  end
+
+  // Take channel A, channel B and both in turn
+  function automatic logic [CHANNELS-1:0] split_choice(input int trial);
+    return CHANNELS'((trial % ((1 << CHANNELS) - 1)) + 1);
+  endfunction
+
+  function automatic string split_name(input logic [CHANNELS-1:0] lanes);
+    if (CHANNELS == 1) return "";
+    if (&lanes) return " in both channels";
+    return lanes[0] ? " in channel A" : " in channel B";
+  endfunction
+
   // Clear one synchroniser flop and leave the others alone
   task automatic force_synchroniser(input bit first_stage, input real width);
     if (first_stage) begin
@@ -272,12 +342,12 @@ module reset_pulses_tb;
   initial begin
     bit found;
     real width;
-    logic split_value;
-    logic [8:0] split_code;
 
     // Reset and wake up
     void'($value$plusargs("seed=%d", seed));
-    input_code = ($random(seed) & 1023) - 512;
+    $display("reset_pulses: channels %0d, seed %0d", CHANNELS, seed);
+    for (int channel = 0; channel < CHANNELS; channel++)
+      input_code[channel] = ($random(seed) & 1023) - 512;
     #10 rst_n = 1'b0;
     armed = 1'b1;
     #100 rst_n = 1'b1;
@@ -289,21 +359,21 @@ module reset_pulses_tb;
     // that two captures of one late decision can leave.
     for (int trial = 0; trial < 3; trial++) begin
       wait_for_conversion_cycle(4, found);
-      #5 split_value = ~d[9];
-      force dut.compensation = split_value;
-      #10 release dut.compensation;
-      convert_twice();
-      report($sformatf("compensation register split from bit 9, trial %0d", trial));
+      split_lanes = split_choice(trial);
+      #5 -> split_compensation;
+      #10 convert_twice();
+      report($sformatf("compensation register split from bit 9%s, trial %0d",
+                       split_name(split_lanes), trial));
     end
 
     // Split the stored LSB code from the DAC after bit 0's decision
     for (int trial = 0; trial < 3; trial++) begin
       wait_for_conversion_cycle(0, found);
-      #5 split_code = d[8:0] ^ 9'd1;
-      force dut.lsb_code = split_code;
-      #10 release dut.lsb_code;
-      convert_twice();
-      report($sformatf("stored LSB code split from the DAC, trial %0d", trial));
+      split_lanes = split_choice(trial);
+      #5 -> split_lsb_code;
+      #10 convert_twice();
+      report($sformatf("stored LSB code split from the DAC%s, trial %0d",
+                       split_name(split_lanes), trial));
     end
 
     // Clear one synchroniser flop for part of a cycle

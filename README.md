@@ -282,16 +282,43 @@ Keep PD high for at least one CLK cycle. The clock is gated by a plain gate,
 so a shorter PD pulse while CLK is high can add a clock edge without clearing
 the synchroniser and spoil one conversion.
 
+## Dual macro
+
+The dual macro (cells/timesar_dual.spice) holds two channels, A and B, each
+with its own switches, capacitor array, plate drivers and comparator
+(cells/timesar_channel.spice, as in the single macro). The common-mode buffer,
+the reference decoupling and the controller are shared. Both channels sample
+at the same PHI1 edge and convert in lockstep, so laser bias and monitor
+photocurrent can be read at one instant. The controller is
+rtl/timesar_ctrl.sv with CHANNELS = 2, wrapped with named ports by
+rtl/timesar_dual_ctrl.sv. It shares the sequence (cycle counter, PHI1, PHI2,
+PHI2BOOST, CLKC, D9SLOW, CMPD and DVALID), and each channel keeps its own
+search register, compensation state, stored LSB code and output word, decided
+from its own comparator.
+
+| Port | Kind | Description |
+|---|---|---|
+| INPA, INNA, INPB, INNB | analog in | the two differential inputs, common mode 0.45 to 0.55 V |
+| DOUTA[10:0], DOUTB[10:0] | logic out | the two results, two's complement, registered at the same edge |
+| DVALID | logic out | high for one CLK cycle when both words are new |
+| VDD, VSS, REFP, REFN, VCM, CLK, RST_N, PD | | as for the single macro; PD powers both channels down |
+
+Drive REFP through 200 ohm or less. Both DACs draw their charge from it at
+the same edges, and the dual bench shows the crosstalk at that source
+resistance. After a long power-down the shared buffer recharges all four X
+nodes during the tracking part of the wake-up wait, and its source is sized
+for that load.
+
 ## Repository
 
 | Folder | Contents |
 |---|---|
-| cells/ | one SPICE subcircuit a block, and the analog top level |
+| cells/ | one SPICE subcircuit a block, the channel, and the single and dual analog top levels |
 | layout/ | the capacitor array drawn with klayout.db |
-| rtl/ | the controller and its d_cosim wrapper |
+| rtl/ | the controller, its dual-channel top and their d_cosim wrappers |
 | benches/ | ngspice testbenches |
 | analysis/ | code capture, fits, capacitor ratios, bench figures and the datasheet's plots |
-| flow/ | the controller's OpenROAD flow set-up, constraints, timing and power scripts, and its activity testbench |
+| flow/ | the OpenROAD flow set-up of both controllers, their constraints, timing and power scripts, and the activity testbench |
 | model/ | the Python model, its block decks and the model bench |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | corners/ | the crossed-corner configuration, outside CI |
