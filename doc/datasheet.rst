@@ -46,7 +46,7 @@ block as a schematic.
      - worst of 20 mismatch seeds
      - model bench, model
    * - In-band SFDR, OSR 16
-     - 84.1 to 85.7 dB
+     - 83.6 to 85.7 dB
      - worst of 20 mismatch seeds
      - model bench, model
    * - Comparator noise
@@ -54,11 +54,11 @@ block as a schematic.
      - estimate from .noise
      - model bench, model
    * - Active power
-     - 119.8 uW
+     - 131.2 uW
      - tt, 1 MS/s, supply and reference
      - power bench, macro and routed controller
    * - Power-down current
-     - 0.069 uA
+     - 0.071 uA
      - tt
      - power bench, macro and routed controller
    * - Wake-up, release to first code
@@ -298,7 +298,7 @@ no periodic noise analysis and its devices are silent in transient.
      - conv, extracted
    * - Track error after a step of up to 1.9 FS
      - 0.1 LSB
-     - 0.047, 0.061, 0.006
+     - 0.028, 0.087, 0.003
      - conv, extracted
    * - Wake-up error, first code against codes 8 to 11
      - 2 LSB
@@ -318,19 +318,19 @@ no periodic noise analysis and its devices are silent in transient.
      - offset, extracted
    * - Active power, 1 MS/s (tt)
      - 140 uW
-     - 119.8
+     - 131.2
      - power, extracted and routed controller
    * - Power-down current (tt)
      - 1 uA
-     - 0.069
+     - 0.071
      - power, extracted and routed controller
-   * - Common-mode buffer phase margin
+   * - Common-mode buffer phase margin, single and dual load
      - 45 deg
-     - 83.9, 80.6, 85.1
+     - 77.9, 76.1, 77.7
      - cmbuf_loop, schematic
-   * - Common-mode buffer start-up to 5 mV
+   * - Common-mode buffer start-up to 5 mV, single and dual load
      - 2.5 us
-     - 1.08, 1.63, 0.67
+     - 1.07, 1.67, 0.79
      - cmbuf_start, schematic
    * - In-band SNDR, OSR 16, -1 dBFS, worst of 20 seeds
      - 68 dB (70 stretch at tt)
@@ -338,7 +338,7 @@ no periodic noise analysis and its devices are silent in transient.
      - model, parameters from extracted and schematic block runs
    * - In-band SFDR, worst of 20 seeds
      - 78 dB
-     - 85.1, 85.7, 84.1
+     - 85.1, 85.7, 83.6
      - model, as above
    * - Comparator noise, estimate from .noise
      - 0.5 mV
@@ -350,20 +350,40 @@ no periodic noise analysis and its devices are silent in transient.
      - agree, extracted and model
    * - Controller against its reference, mismatching conversions
      - 0
-     - 0 of 1208
+     - 0 of 3624 (one and two channels)
      - ctrl, RTL in Icarus
    * - Outputs unknown after reset and PD release
      - 0
      - 0
      - ctrl, RTL in Icarus
-   * - Routing violations of the controller
+   * - Routing violations of both controllers
      - 0
      - 0
      - flow, routed
-   * - Worst setup and hold slack, slow and fast corners, 5% derate
+   * - Worst setup and hold slack, both controllers, slow and fast corners, 5% derate
      - at least 0 ns
-     - 3.338 and 0.122 ns
+     - 3.355 and 0.1135 ns
      - flow, routed
+   * - Dual macro, largest code error of either channel from its own line
+     - 3 LSB
+     - 0.72, 0.36, 1.55
+     - dual, extracted
+   * - Dual macro, crosstalk onto the victim's decisions, reference through 200 ohm
+     - 0.25 LSB
+     - 0.004, 0.021, 0.112
+     - dual, extracted
+   * - Dual macro, first words after release against the second
+     - 2 LSB
+     - 0, 0, 0
+     - dual, extracted
+   * - Dual macro, release to first words
+     - 5 us
+     - 3.58, 3.58, 3.58
+     - dual, extracted
+   * - Dual macro, active power, 1 MS/s (tt)
+     -
+     - 179.3 uW
+     - dual, extracted and routed dual controller
 
 Curves
 ------
@@ -405,8 +425,6 @@ Open items
 The sign-off of both configurations ends SIGNOFF PASS. These items of the
 plan are open and are listed in signoff/pending:
 
-- The second channel, which shares the controller and the common-mode buffer,
-  is not built.
 - The transfer switch S2 leaks 51 nA with X at -0.12 V at ff_hot, against the
   plan's 0.3 nA. The leak acts only while X is below VSS, near full-scale
   inputs. The model carries it as a function of X, and the SNDR and SFDR rows
@@ -416,7 +434,15 @@ plan are open and are listed in signoff/pending:
   rows.
 - The switches block bench reads a gate oxide voltage up to 1.3212 V at two
   crossed corners, from its own stimulus. The whole macro's oxide row holds.
-- The controller takes 96.7 uW, more than the plan's 60 uW, so the macro
-  takes 120 uW against a plan of 110 uW. The specification's 140 uW holds.
+- The single macro takes 131.2 uW and the dual macro 179.3 uW, against the
+  plan's 60 and 90 uW. No controller register is clock gated yet, and the
+  common-mode buffer's source is sized for the dual load. The
+  specification's 140 uW for the single macro holds.
+- The controller bench runs on the RTL only, not yet on the routed netlists.
+- The model leaves out the input switch's off-state leakage, and the model
+  bench gives SFDR at 0.50 V input common mode only.
+- The comparator, the bootstrap switch and the transfer cell are not drawn
+  yet.
 - The comparator's offset sigma (3.65 mV) misses the 2.5 mV stretch goal.
-
+- The CI run took 54.6 minutes and 305.5 core-minutes on 8 cores, against
+  its aim of 30 minutes and 150 core-minutes.

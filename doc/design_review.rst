@@ -4,8 +4,10 @@ Design review findings
 The plan was reviewed before any design work by readers who had only the
 specification and the plan. They worked concrete cases through it and
 reported the faults below (R1 to R8). A second reading of the plan added
-three more cases (S1 to S3), and a reading of the first landing, with its
-benches and CI, added five (V1 to V5). Each finding keeps its failing case,
+three more cases (S1 to S3), a reading of the first landing, with its
+benches and CI, added five (V1 to V5), and a reading of the plan's second
+phase (the dual macro, the drawn blocks and the clock-gated controller) added
+five more (W1 to W5). Each finding keeps its failing case,
 its severity, the fix, and the row or test that now covers it with the figure
 it gave.
 
@@ -46,8 +48,8 @@ Findings
      - PD gates CLK with a plain gate and resets the controller
        asynchronously. Release goes through a two-flop synchroniser held in
        reset by PD.
-     - Row pd_current: 0.069 uA at tt, of which the controller
-       takes 0.063 uA (OpenSTA on the routed netlist with
+     - Row pd_current: 0.071 uA at tt, of which the controller
+       takes 0.064 uA (OpenSTA on the routed netlist with
        its parasitics, 2 us of power-down with CLK running).
    * - R3
      - Bit 9's compensation move in cycle 4, onto X held through a 4 kohm
@@ -57,7 +59,8 @@ Findings
        mid-cycle 3 to mid-cycle 4, so the strong leg settles bit 9 before X
        floats.
      - Rows y_low and y_high, the levels Y holds for 5 ns in every cycle in
-       which it floats: -0.021 to 0.968 V at tt, 0.012 to 0.966 V at ss_cold, -0.019 to 0.970 V at ff_hot.
+       which it floats: -0.006 to 0.971 V at tt, 0.017 to 0.970 V at ss_cold,
+       -0.009 to 0.971 V at ff_hot.
    * - R4
      - X carries Y - VIN and reached -0.18 V with VCM at 0.5 V, so the off S2
        conducted from VCM near the signal peaks.
@@ -65,7 +68,8 @@ Findings
      - VCM moved to 0.60 V. The S2 leakage bound of 0.3 nA at X = -0.12 V is
        not met (51 nA at ff_hot) and is an open item.
      - Rows x_low and x_high, the levels X holds for 5 ns while converting:
-       -0.091 to 1.280 V at tt, -0.071 to 1.291 V at ss_cold, -0.104 to 1.277 V at ff_hot.
+       -0.088 to 1.283 V at tt, -0.070 to 1.292 V at ss_cold, -0.101 to
+       1.280 V at ff_hot.
    * - R5
      - The gain budget left out CY loading X through Cs, so the benches' full
        scale was above the real one.
@@ -87,14 +91,15 @@ Findings
      - tau = (Ron1 + Ron2) * Cs + Ron2 * CX <= 10 ns, with S1 below
        2.5 kohm and S2 below 1.5 kohm.
      - Row track_error, the sampled charge of the first conversion after
-       each DC step (up to 1.9 FS) against the last: 0.047, 0.061 and 0.006 LSB.
+       each DC step (up to 1.9 FS) against the last: 0.028, 0.087 and 0.003 LSB.
    * - R8
      - At every track start the boosted S2 gate met X near 0.05 V, so the
        oxide saw 1.78 V.
      - Oxide stress, no row
      - PHI2 drives the gate to VDD in cycle 0 and PHI2BOOST boosts it only
        from cycle 1.
-     - Row switch_oxide (at most 1.32 V held for 5 ns): 1.280, 1.291 and 1.277 V.
+     - Row switch_oxide (at most 1.32 V held for 5 ns): 1.283, 1.292 and
+       1.280 V.
    * - S1
      - CLKC falls at the rising CLK edge where the controller captures OUTP
        and OUTN. If the comparator reset arrives before the capture flops'
@@ -109,7 +114,7 @@ Findings
      - Row decision_hold on the comparator bench: hold_ok = 1 at every
        corner. A copy whose SR latch lost its cross-coupling gave no
        decision times and failed the row. Rows hold_slack and setup_slack
-       on the flow bench: 0.122 ns and 3.338 ns,
+       on the flow bench: 0.1135 ns and 3.355 ns,
        worst of the slow and fast corners with a 5% derate.
    * - S2
      - After a long power-down X has leaked to VSS, and the plan left PHI2 low
@@ -145,10 +150,12 @@ Findings
        1 us instead of 3 us in the wake-up bench, and the default truncation
        tolerance kept after relaxed ones stopped runs (Design failures, 'The
        sign-off simulations did not fit the CI budget').
-     - The CI run of record, with the model, agreement, controller and
-       flow benches and four planted faults: 147.5 core-minutes of
-       simulation and 28.3 minutes on 8 cores, every bench at least
-       1.5 times inside its time-out (README, Verification).
+     - The run of record of the previous landing: 147.5 core-minutes of
+       simulation and 28.3 minutes on 8 cores. The CI run of record of the
+       dual macro, on a machine on which the same benches run about twice
+       as long, spent 305.5 core-minutes and 54.6 minutes, with every run
+       at least twice inside its time-out (README, Verification). The
+       budget is not met there (W1, open item ci_budget).
    * - V2
      - The figures that covered R1, R3, R4, R5, R7, S1 and S2 were printed
        without rows. Without XCP0 every odd code went missing, yet CI
@@ -186,12 +193,80 @@ Findings
        copied from the DAC flops in cycle 5.
      - `make rtl-test` (Icarus, run by `make check`): forced partial resets,
        PD pulses at 8 phases in 10 cycles and forced splits, 113864 checks
-       and no failure. The RTL before the fix failed 1736 of them. Rows
-       controller_bench, controller_coverage and reset_test on the ctrl
-       bench: 0 mismatches in 1208
-       conversions against the reference model, with PD at every cycle of
-       a conversion, and 0 unknown outputs after reset
-       and PD release.
+       with one channel and 114377 with two, and no failure. The RTL before
+       the fix failed 1736 of them. Rows controller_bench,
+       controller_coverage and reset_test on the ctrl bench: 0 mismatches
+       in 3624 conversions (1208 with one channel and 2416 with two)
+       against the reference model, with PD at every cycle of a conversion,
+       and 0 unknown outputs after reset and PD release.
+   * - W1
+     - The dual bench, with about twice the MOS of one channel and two
+       roles of six conversions, would have cost about 41 core-minutes at
+       three corners on top of the 147.5 that CI already spent.
+     - Breaks the CI budget
+     - The dual deck is short (release and seven conversions, 10.2 us), and
+       settings that keep every code were to pay for it. Trapezoidal
+       integration and a relaxed charge tolerance both stopped decks with
+       'timestep too small' (Design failures, 'Trapezoidal integration
+       stopped the conversion bench'), so every deck keeps gear. The power
+       bench lost 6.5 us of stimulus that no figure read.
+     - Not met. The CI run of record spent 305.5 core-minutes in
+       simulation and 54.6 minutes on 8 cores, of which the dual bench took
+       33.9 core-minutes in three runs of 10.6 to 12.3 minutes. The open
+       item ci_budget in signoff/pending keeps it.
+   * - W2
+     - A channel that converts only +0.95 FS as victim and +-0.95 FS as
+       aggressor has two input levels, through which any line fits, and a
+       DC victim's word does not move with crosstalk under 0.5 LSB.
+     - Misleading measurement
+     - Each channel converts its own DC points (A four levels, B five, at
+       input common modes 0.45 and 0.55 V) against its own line. Crosstalk
+       is read at every one of the victim's eleven decisions, as the change
+       of its comparator input with the aggressor stepping between +0.95
+       and -0.95 FS against the aggressor at a steady input. The victim
+       converts +0.5 LSB, which keeps its DAC in the same, most unbalanced,
+       states in every conversion (Design failures, 'The dual bench's first
+       crosstalk figure was the victim's own DAC').
+     - Rows dual_conversion (0.72, 0.36 and 1.55 LSB against 3) and
+       dual_crosstalk (0.004, 0.021 and 0.112 LSB against 0.25) on the
+       dual bench. With channel B's comparator unclocked, the dual bench
+       stopped at ss_cold ('channel B's codes fall as its input rises').
+       With the reference fed through 5 kohm in place of 200 ohm,
+       dual_crosstalk read 24.5 LSB at ss_cold.
+   * - W3
+     - The kit's clock gate would act in no checked simulation, so a
+       swapped GATE and CLK on a gate could pass every row.
+     - Breaks silicon, invisible to every row
+     - The controller bench and the reset test are to run on the routed
+       netlist too, with the kit's Verilog models.
+     - Not built, because no clock gate is in the controller yet. The open
+       item routed_ctrl_bench keeps it.
+   * - W4
+     - Clock gating cannot bring the controller to 30 uW, because fourteen
+       flops see every edge and a gate a search bit costs more than the
+       flop.
+     - Costs margin
+     - Gate only the groups written once a conversion and budget the
+       controller at 40 uW.
+     - Not built. The controller takes 96.8 uW (power bench) and the dual
+       controller 139.0 uW (dual bench). Open items single_power and
+       dual_power.
+   * - W5
+     - At 0.45 V input common mode and +0.95 FS the off input switch leaks
+       0.37 LSB a conversion at ff_hot, of opposite sign at the two peaks of
+       a sine, which could put HD3 near the 78 dB SFDR row.
+     - Costs margin, may break the SFDR row
+     - Sweep S1's off current against VIN and Y, carry it in the model, and
+       give SFDR at 0.45, 0.50 and 0.55 V input common mode.
+     - Not built. The dual bench converts at 0.45 and 0.55 V common mode
+       and its lines hold, but DC points cannot show a distortion of this
+       size. The open item s1_leakage keeps it.
+
+The review's lesser remarks are taken into the dual bench. It feeds the
+reference through 200 ohm, starts with every X and Y node and VCM at 0 V
+(rows dual_wakeup_error and dual_wakeup_time: 0 LSB and 3.58 us at every
+corner), and prints the dual macro's power at tt (179.3 uW, of which the
+routed dual controller takes 139.0 uW).
 
 Changes since the review
 ------------------------
@@ -201,4 +276,7 @@ moved to falling-edge timing (R3), the controller tracks during the end of
 the wake-up wait (S2), every DAC plate driver is sized for one time constant
 on its plate and the extracted wiring of the drawn array, the drawn array
 places one bit a row with shields between rows, and the ramp moved into a
-bench of its own.
+bench of its own. Since the second phase's review, the common-mode buffer's
+source is twice as wide for the dual load, the dual controller's d_cosim
+wrapper carries two output vectors, the dual bench's victim converts +0.5 LSB
+rather than +0.95 FS, and every deck keeps gear integration.

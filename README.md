@@ -7,7 +7,9 @@ long power-down intervals. The mismatch of every DAC bit is shaped to high
 frequency, so a decimation filter at an oversampling ratio of 16 (a 31.25 kHz
 band) sees far less of it. Shaping costs half of the input range, and a
 pre-comparison of the charge sampled on a flying capacitor gives that half
-back by choosing an MSB compensation step before the search starts.
+back by choosing an MSB compensation step before the search starts. A dual
+macro holds two such channels, which sample at the same instant and share the
+controller and the common-mode buffer (Dual macro, below).
 
 ```
             PHI1                    PHI2, PHI2BOOST
@@ -33,9 +35,9 @@ OpenROAD with OpenSTA (`openroad`, `sta`) and OpenROAD-flow-scripts under
 `$FLOW_HOME`, KLayout with its Python module (in `$PYTHON_EXE`, or else in
 `python3`), Python 3 with venv, the IHP SG13G2 PDK under `$PDK_ROOT`, and
 `signoff`, the project's sign-off tool. `make` creates `build/venv` with
-NumPy, SciPy and pytest, places and routes the controller with the kit's
-stock OpenROAD flow into build/flow, and draws the capacitor array into
-build/gds/cap_array.gds. The last line of `signoff run` is its verdict, and
+NumPy, SciPy and pytest, builds the single and dual controllers for d_cosim,
+places and routes both with the kit's stock OpenROAD flow into build/flow and
+build/flow_dual, and draws the capacitor array into build/gds/cap_array.gds. The last line of `signoff run` is its verdict, and
 only `SIGNOFF PASS` is signed off. Both configurations end `SIGNOFF PASS`
 today. What the plan asks for and the macro does not yet meet stands in
 `signoff/pending`, which CI prints. `make crossed` runs the block benches at
@@ -50,9 +52,9 @@ curves.
 Every figure below comes from the CI run of record (see Verification), that
 is `signoff run signoff/timesar.toml` on the committed sources, in ngspice 45
 with the kit's models. The capacitor array is the extracted layout in every
-bench that holds it (conv, ramp, wakeup, power, offset, agree, and the model
-bench's block runs), and every other analog block is its schematic. The
-controller's power and timing come from its routed netlist.
+bench that holds it (conv, ramp, wakeup, power, dual, offset, agree, and the
+model bench's block runs), and every other analog block is its schematic. The
+controllers' power and timing come from their routed netlists.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -62,20 +64,20 @@ controller's power and timing come from its routed netlist.
 | Wake-up error, first code against codes 8 to 11 | 2 LSB | 0.5 | 1 | 0 | wakeup, whole macro |
 | Wake-up time, release to first code | 5 us | 3.58 | 3.58 | 3.58 | wakeup, whole macro |
 | Offset sigma, 20 seeds, with its loads | 4 mV | 3.65 | | | offset |
-| Active power at 1 MS/s | 140 uW | 119.8 | | | power, whole macro and routed controller |
-| Power-down current | 1 uA | 0.069 | | | power, whole macro and routed controller |
-| Common-mode buffer phase margin | 45 deg | 83.9 | 80.6 | 85.1 | cmbuf_loop |
-| Common-mode buffer start-up to 5 mV | 2.5 us | 1.08 | 1.63 | 0.67 | cmbuf_start |
+| Active power at 1 MS/s | 140 uW | 131.2 | | | power, whole macro and routed controller |
+| Power-down current | 1 uA | 0.071 | | | power, whole macro and routed controller |
+| Common-mode buffer phase margin, single and dual load | 45 deg | 77.9 | 76.1 | 77.7 | cmbuf_loop |
+| Common-mode buffer start-up to 5 mV, single and dual load | 2.5 us | 1.07 | 1.67 | 0.79 | cmbuf_start |
 | In-band SNDR, OSR 16, -1 dBFS, worst of 20 seeds | at least 68 dB (70 stretch at tt) | 70.8 | 71.3 | 70.3 | model |
-| In-band SFDR, worst of 20 seeds | at least 78 dB | 85.1 | 85.7 | 84.1 | model |
+| In-band SFDR, worst of 20 seeds | at least 78 dB | 85.1 | 85.7 | 83.6 | model |
 | Comparator noise, estimate from .noise | 0.5 mV | 0.235 | 0.187 | 0.264 | model |
 | Model against transistors, eight-sample sine, rms | 1 LSB | 0.61 | 0.35 | 0.50 | agree, whole macro and model |
-| Conversions where the controller differs from its reference | 0 | 0 | | | ctrl, Icarus |
-| Conversions checked | at least 1000 | 1208 | | | ctrl, Icarus |
+| Conversions where the controller differs from its reference, one and two channels | 0 | 0 | | | ctrl, Icarus |
+| Conversions checked (1208 single, 2416 dual) | at least 1000 | 3624 | | | ctrl, Icarus |
 | Outputs unknown after reset and PD release | 0 | 0 | | | ctrl, Icarus |
-| Routing violations | 0 | 0 | | | flow, OpenROAD |
-| Worst setup slack, slow and fast corners, 5% derate | at least 0 ns | 3.338 | | | flow, OpenROAD |
-| Worst hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.122 | | | flow, OpenROAD |
+| Routing violations, both controllers | 0 | 0 | | | flow, OpenROAD |
+| Worst setup slack, both controllers, slow and fast corners, 5% derate | at least 0 ns | 3.355 | | | flow, OpenROAD |
+| Worst hold slack, both controllers, slow and fast corners, 5% derate | at least 0 ns | 0.1135 | | | flow, OpenROAD |
 
 The own rows of the design review (doc/design_review.rst) come from the same
 run.
@@ -84,22 +86,39 @@ run.
 |---|---|---|---|---|---|
 | Missing codes on a ramp of 0.5 LSB steps through zero | 0 | 0 | 0 | 0 | ramp |
 | Codes given while powered down | 0 | 0 | 0 | 0 | wakeup |
-| Track error after each DC step, up to 1.9 FS | 0.1 LSB | 0.047 | 0.061 | 0.006 | conv |
+| Track error after each DC step, up to 1.9 FS | 0.1 LSB | 0.028 | 0.087 | 0.003 | conv |
 | Full scale fs_v, differential | at least 0.925 V | 0.941 | 0.947 | 0.935 | conv |
 | Share of full scale that the top DC points reach | at least 0.95 | 0.964 | 0.958 | 0.970 | conv |
-| X levels held for 5 ns | -0.12 to 1.32 V | -0.091 to 1.280 | -0.071 to 1.291 | -0.104 to 1.277 | conv |
-| Y levels held for 5 ns while Y floats | -0.12 to 1.32 V | -0.021 to 0.968 | 0.012 to 0.966 | -0.019 to 0.970 | conv |
-| Switch gate oxide, held for 5 ns | 1.32 V | 1.280 | 1.291 | 1.277 | conv |
+| X levels held for 5 ns | -0.12 to 1.32 V | -0.088 to 1.283 | -0.070 to 1.292 | -0.101 to 1.280 | conv |
+| Y levels held for 5 ns while Y floats | -0.12 to 1.32 V | -0.006 to 0.971 | 0.017 to 0.970 | -0.009 to 0.971 | conv |
+| Switch gate oxide, held for 5 ns | 1.32 V | 1.283 | 1.292 | 1.280 | conv |
 | Comparator holds its decision through reset | 1 | 1 | 1 | 1 | comparator |
+| Dual macro, largest code error of either channel from its own line | 3 LSB | 0.72 | 0.36 | 1.55 | dual |
+| Dual macro, crosstalk onto the victim's decisions | 0.25 LSB | 0.004 | 0.021 | 0.112 | dual |
+| Dual macro, first words after release against the second | 2 LSB | 0 | 0 | 0 | dual |
+| Dual macro, release to first words | 5 us | 3.58 | 3.58 | 3.58 | dual |
+| Dual macro, full scale of either channel | at least 0.925 V | 0.940 | 0.946 | 0.932 | dual |
+| Dual macro, share of full scale that the top DC points reach | at least 0.95 | 0.964 | 0.958 | 0.972 | dual |
 
-Active power splits into 16.0 uW from VDD for the analog blocks, 7.0 uW
-from the reference and 96.7 uW for the controller. The controller's share
+Active power splits into 27.4 uW from VDD for the analog blocks, 7.0 uW
+from the reference and 96.8 uW for the controller. The controller's share
 comes from OpenSTA on its routed netlist with the extracted parasitics
 (sg13g2_stdcell, typical Liberty) and the activity of a gate-level simulation
-of that netlist over ten conversions. Of the power-down current, 0.063 uA is
+of that netlist over ten conversions. Of the power-down current, 0.064 uA is
 the controller's leakage and clock gate, from the same netlist over 2 us of
-power-down with CLK running. The controller takes more than the plan's 60 uW, because its
-flops alone take 59 uW and its clock tree 27 uW.
+power-down with CLK running. The controller takes more than the plan's 40 uW,
+because no register is clock gated yet, and the common-mode buffer takes
+about 24 uW, because its source is sized to recharge the dual macro's four X
+nodes after power-down.
+
+The dual macro takes 179.3 uW at tt (dual bench): 30.7 uW from VDD for the
+analog blocks, 9.5 uW from the reference and 139.0 uW for the routed dual
+controller, against the plan's 90 uW. Its crosstalk row reads the victim
+channel A, which converts +0.5 LSB so that its DAC ends every search at code
+-512, its most unbalanced state, while channel B steps between +0.95 and
+-0.95 FS. The largest change of any of A's eleven decision levels against
+the conversion with B at a steady input is the figure. It came at search
+decisions 7, 1 and 10 at tt, ss_cold and ff_hot.
 
 ### Model
 
@@ -122,7 +141,7 @@ integrating state, integrated over its integration time, because ngspice has
 no periodic noise analysis and its devices are silent in transient. The
 latch's own noise is left out. The SNDR and SFDR rows rest on this estimate.
 The worst SFDR bin at every corner is comparator flicker noise near DC, not a
-spur. With the flicker left out, the SFDR is 91.3, 91.8 and 86.7 dB at tt,
+spur. With the flicker left out, the SFDR is 91.3, 91.8 and 88.0 dB at tt,
 ss_cold and ff_hot.
 
 | Model figure | tt | ss_cold | ff_hot |
@@ -145,11 +164,16 @@ bench) drives it with a behavioural model of the analog side and checks every
 output at every half cycle against a reference model of the sequence and the
 arithmetic written from the plan, over DC and sine inputs, inputs beyond half
 scale on both sides, zero, over-range, PD at every cycle of a conversion and
-of the wake-up wait, and reset. The same run counts outputs that are unknown
-after reset and after every PD release. The flow bench reads the stock
-OpenROAD flow's routed result (no DRC or antenna violation) and times it in
+of the wake-up wait, and reset. It runs once with one channel and once with
+two, where channel B gets inputs of its own, so that the two channels' words,
+compensation states and stored codes differ in almost every conversion. The
+same runs count outputs that are unknown after reset and after every PD
+release, and `make rtl-test` forces partial resets and split captures on one
+and two channels. The flow bench reads the stock OpenROAD flow's routed
+results of both controllers (no DRC or antenna violation) and times each in
 OpenSTA at the slow and fast Liberty corners one at a time, with a 5% derate
-and the extracted parasitics. OUTP and OUTN are timed as paths that return
+and the extracted parasitics. The single controller has 3.355 ns of setup and
+0.1216 ns of hold slack, the dual one 3.557 and 0.1135 ns. OUTP and OUTN are timed as paths that return
 from CLKC through the comparator, with its slowest decision (23.77 ns at
 ss_cold, 0.1 LSB at 0.6 V common mode) and its fastest output change
 (3.60 ns at ff_hot) from the comparator bench.
@@ -172,43 +196,51 @@ crossed corners (`make crossed`).
 
 ## Verification
 
-`make check` runs what CI runs: the Icarus reset-pulse test of the controller
+`make check` runs what CI runs: the build (both flows side by side), the
+Icarus reset-pulse test of the controller for one and two channels
 (`make rtl-test`), the tests of the measurements and the model (pytest), and
 `signoff run` on signoff/cap_array.toml and signoff/timesar.toml. The run of
 record was made by .ci/run on a clean clone with an empty HOME, on 8 cores.
-It took 28.3 minutes, of which 2.6 in the controller's OpenROAD flow, 21.2 in
-the sign-off's benches and 3.1 in its faults, and spent 147.5 core-minutes in
-simulation. The same benches have taken from 130 to 152 core-minutes on this
-machine from one run to the next (Design failures, 'A clean-clone CI run passed
-150 core-minutes'), so the budget holds with little margin here.
+It took 54.6 minutes, of which 6.4 in the build, the tests and the array's
+sign-off, 43.5 in the sign-off's benches and 4.7 in its faults, and spent
+305.5 core-minutes in simulation. That is twice the 30 minutes and 150
+core-minutes that CI aims at, and it is listed in signoff/pending. The same
+benches ran about twice as long as in the previous run of record, on a slower
+machine (conv 16.5 to 18.6 minutes a run against 8.0 to 8.9, and a conv run
+at tt of the previous landing's sources, outside CI, took 14.7 minutes), and
+the dual bench adds 33.9 core-minutes. Settings that would have paid for it
+stopped decks (Design failures, 'Trapezoidal integration stopped the
+conversion bench').
 
 | Bench | Runs | Minutes a run | Time-out (minutes) | Core-minutes |
 |---|---|---|---|---|
-| conv | 8 (3 corners, 5 samples at tt) | 8.0 to 8.9 | 30 | 67.9 |
-| ramp | 3 | 5.3 to 6.3 | 15 | 17.1 |
-| wakeup | 3 | 5.8 to 6.4 | 20 | 18.3 |
-| power | 1 | 5.9 | 20 | 5.9 |
-| agree | 3 | 4.0 to 4.6 | 15 | 12.9 |
-| model | 3 | 1.4 | 5 | 4.1 |
-| offset | 20 samples at tt | 0.4 to 0.8 | 30 | 13.2 |
-| comparator | 3 | 0.9 to 1.0 | 30 | 2.8 |
+| conv | 8 (3 corners, 5 samples at tt) | 16.5 to 18.6 | 40 | 142.5 |
+| dual | 3 | 10.6 to 12.3 | 35 | 33.9 |
+| wakeup | 3 | 9.9 to 11.1 | 25 | 31.4 |
+| ramp | 3 | 8.5 to 9.4 | 25 | 26.9 |
+| offset | 20 samples at tt | 0.6 to 1.4 | 30 | 21.7 |
+| agree | 3 | 6.8 to 7.3 | 20 | 21.0 |
+| power | 1 | 8.6 | 20 | 8.6 |
+| model | 3 | 2.3 to 2.5 | 10 | 7.2 |
+| comparator | 3 | 1.4 to 1.5 | 30 | 4.2 |
 | cmbuf_loop, cmbuf_start | 3 each | under 0.1 | 30 | 0.3 |
-| ctrl, flow | 1 each | under 0.1 | 30 | 0.0 |
-| ratio (cap_array configuration) | 3 | under 0.1 | 30 | 0.1 |
-| faults: model at 3 corners, cmbuf_loop at 3, ctrl once | 7 | under 0.1 to 1.5 | | 4.7 |
-| all | 62 | | | 147.5 |
+| ctrl, flow | 1 each | under 0.1 | 30 | 0.1 |
+| ratio (cap_array configuration) | 3 | under 0.1 | 30 | 0.2 |
+| faults: model at 3 corners, cmbuf_loop at 3, ctrl twice | 8 | under 0.1 to 2.5 | | 7.5 |
+| all | 66 | | | 305.5 |
 
-A run is one corner or one mismatch sample. Every run finishes at least 1.5
-times inside its time-out. The ctrl and flow benches take seconds, because
-the flow itself runs in `make` before the sign-off.
+A run is one corner or one mismatch sample. Every run finishes at least
+twice inside its time-out. The ctrl and flow benches take seconds, because
+the flows themselves run in `make` before the sign-off.
 
-Four planted faults, each a patch applied to a copy, are caught:
+Five planted faults, each a patch applied to a copy, are caught:
 
 | Fault | Caught by |
 |---|---|
 | tests/faults/cap_array_stray_unit.patch, a stray unit in the drawn array | LVS of signoff/cap_array.toml |
-| tests/faults/cmbuf_comp_cap.patch, the buffer's compensation capacitor a tenth of its side | cmbuf_phase_margin: -4.0 to -4.2 deg at the three corners |
-| tests/faults/ctrl_compensation_sign.patch, the compensation term of DOUT subtracted | controller_bench: 794 mismatching conversions of 1208 |
+| tests/faults/cmbuf_comp_cap.patch, the buffer's compensation capacitor a tenth of its side | cmbuf_phase_margin: -5.6 to -5.8 deg at the three corners |
+| tests/faults/ctrl_compensation_sign.patch, the compensation term of DOUT subtracted | controller_bench: 2358 mismatching conversions of 3624 |
+| tests/faults/ctrl_unindexed_decision.patch, each channel deciding from the whole OUTP and OUTN buses, so channel B searches with A's comparator | controller_bench: 1207 mismatching conversions, all of channel B |
 | tests/faults/comparator_narrow_pair.patch, the comparator's input pair a tenth of its width | comparator_noise: 0.605 mV at ff_hot, over 0.5 mV at tt too |
 
 A comparator whose integrating capacitors were drawn far too small (0.4 um in
@@ -217,21 +249,28 @@ model bench, run at the three corners on a patched copy, read only 0.26 to
 0.34 mV, because the drain junctions and wiring of the first stage load it
 about as much as the 24 fF capacitors do.
 
-Each bench of this landing was shown once by hand to fail without a working
-block. The model bench exits 1 with the comparator's input pair dead ('no
-valid trip point'), and its noise row fails with the narrow pair above. The
-agree bench exits 1 with the comparator's tail switched off, at its offset
-run, and its first run, before the model had its sampling aperture, missed
-the row with 1.17 LSB rms at tt. The ctrl bench counted 53 mismatches with a
-wake-up one cycle short and 116 unknown outputs with DOUT's reset removed,
-and the flow bench gave -10.5 ns of setup slack with a 40 ns comparator
-delay in a scratch constraint file.
+Each bench was shown once by hand to fail without a working block. The model
+bench exits 1 with the comparator's input pair dead ('no valid trip point'),
+and its noise row fails with the narrow pair above. The agree bench exits 1
+with the comparator's tail switched off, at its offset run, and its first
+run, before the model had its sampling aperture, missed the row with 1.17 LSB
+rms at tt. The ctrl bench counted 53 mismatches with a wake-up one cycle
+short and 116 unknown outputs with DOUT's reset removed, and the flow bench
+gave -10.5 ns of setup slack with a 40 ns comparator delay in a scratch
+constraint file. The dual bench at ss_cold stopped ('channel B's codes fall
+as its input rises') with channel B's comparator unclocked, and with the
+reference fed through 5 kohm in place of 200 ohm it read a crosstalk of
+24.5 LSB and missed four of its six rows. With the buffer's source removed,
+cmbuf_loop found no unity-gain crossing and cmbuf_start reported start-up not
+measured, at every corner.
 
 Only `SIGNOFF PASS` is signed off. Both configurations end `SIGNOFF PASS`.
-signoff/pending, which CI prints, holds the second channel, which is not
-built, and three items where the plan is not met although every row is: the
-transfer switch's leakage, bit 9's compensation step at X, and the oxide
-figure of the switches block bench at two crossed corners.
+signoff/pending, which CI prints, holds the items of the plan that are not
+met although every row is: the transfer switch's leakage, bit 9's
+compensation step at X, the oxide figure of the switches block bench at two
+crossed corners, the power of both macros, the controller bench on the
+routed netlists, S1's leakage in the model, the drawing of the comparator and
+the switches, and the CI budget.
 
 ## Ports
 
