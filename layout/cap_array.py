@@ -417,10 +417,12 @@ def draw_ring(drawing):
                 drawing.box("MIM", sx * outer, sy * mim_low, sx * inner, sy * mim_high)
                 draw_vmims_across(drawing, sx * outer, sx * inner, sy * (mim_low + 0.5), sy * (mim_high - 0.5))
 
-            # Ties between the bands, in the gaps between dummies
+            # Ties between the bands, in the gaps between dummies, centred in
+            # the TopMetal1 band, which is 1.775 um tall and so encloses a
+            # TopVia1 by the kit's 0.42 um only near its middle
+            via_y = snap((mim_low + mim_high) / 2 - 0.21)
             for boundary in (6, 4, 2):
                 gap = column_outer(boundary)
-                via_y = snap(RING_BOTTOM + 2.58)
                 drawing.box("TopVia1", sx * (gap - 0.21), sy * via_y, sx * (gap + 0.21), sy * (via_y + 0.42))
 
 
