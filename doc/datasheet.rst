@@ -444,5 +444,5 @@ plan are open and are listed in signoff/pending:
 - The comparator, the bootstrap switch and the transfer cell are not drawn
   yet.
 - The comparator's offset sigma (3.65 mV) misses the 2.5 mV stretch goal.
-- The CI run took 54.6 minutes and 305.5 core-minutes on 8 cores, against
+- The CI run took 37.8 minutes and 210.4 core-minutes on 8 cores, against
   its aim of 30 minutes and 150 core-minutes.

@@ -152,8 +152,7 @@ Findings
        sign-off simulations did not fit the CI budget').
      - The run of record of the previous landing: 147.5 core-minutes of
        simulation and 28.3 minutes on 8 cores. The CI run of record of the
-       dual macro, on a machine on which the same benches run about twice
-       as long, spent 305.5 core-minutes and 54.6 minutes, with every run
+       dual macro spent 210.4 core-minutes and 37.8 minutes, with every run
        at least twice inside its time-out (README, Verification). The
        budget is not met there (W1, open item ci_budget).
    * - V2
@@ -210,9 +209,9 @@ Findings
        'timestep too small' (Design failures, 'Trapezoidal integration
        stopped the conversion bench'), so every deck keeps gear. The power
        bench lost 6.5 us of stimulus that no figure read.
-     - Not met. The CI run of record spent 305.5 core-minutes in
-       simulation and 54.6 minutes on 8 cores, of which the dual bench took
-       33.9 core-minutes in three runs of 10.6 to 12.3 minutes. The open
+     - Not met. The CI run of record spent 210.4 core-minutes in
+       simulation and 37.8 minutes on 8 cores, of which the dual bench took
+       26.7 core-minutes in three runs of 8.5 to 9.6 minutes. The open
        item ci_budget in signoff/pending keeps it.
    * - W2
      - A channel that converts only +0.95 FS as victim and +-0.95 FS as

@@ -201,33 +201,34 @@ Icarus reset-pulse test of the controller for one and two channels
 (`make rtl-test`), the tests of the measurements and the model (pytest), and
 `signoff run` on signoff/cap_array.toml and signoff/timesar.toml. The run of
 record was made by .ci/run on a clean clone with an empty HOME, on 8 cores.
-It took 54.6 minutes, of which 6.4 in the build, the tests and the array's
-sign-off, 43.5 in the sign-off's benches and 4.7 in its faults, and spent
-305.5 core-minutes in simulation. That is twice the 30 minutes and 150
-core-minutes that CI aims at, and it is listed in signoff/pending. The same
-benches ran about twice as long as in the previous run of record, on a slower
-machine (conv 16.5 to 18.6 minutes a run against 8.0 to 8.9, and a conv run
-at tt of the previous landing's sources, outside CI, took 14.7 minutes), and
-the dual bench adds 33.9 core-minutes. Settings that would have paid for it
-stopped decks (Design failures, 'Trapezoidal integration stopped the
+It took 37.8 minutes, of which 4.1 in the set-up, the build, the tests and
+the array's sign-off, 30.2 in the sign-off's benches and 3.4 in its faults,
+and spent 210.4 core-minutes in simulation. Each run's minutes are read from
+the times of the files that it wrote. That is over the 30 minutes and 150
+core-minutes that CI aims at, and it is listed in signoff/pending. The conv
+bench alone takes 92.5 core-minutes and the dual bench 26.7. The same
+sources, but for the array's ring ties, took 54.6 minutes and 305.5
+core-minutes on a slower machine (conv 16.5 to 18.6 minutes a run), which is
+still twice inside every time-out. Settings that would have paid for the
+budget stopped decks (Design failures, 'Trapezoidal integration stopped the
 conversion bench').
 
 | Bench | Runs | Minutes a run | Time-out (minutes) | Core-minutes |
 |---|---|---|---|---|
-| conv | 8 (3 corners, 5 samples at tt) | 16.5 to 18.6 | 40 | 142.5 |
-| dual | 3 | 10.6 to 12.3 | 35 | 33.9 |
-| wakeup | 3 | 9.9 to 11.1 | 25 | 31.4 |
-| ramp | 3 | 8.5 to 9.4 | 25 | 26.9 |
-| offset | 20 samples at tt | 0.6 to 1.4 | 30 | 21.7 |
-| agree | 3 | 6.8 to 7.3 | 20 | 21.0 |
-| power | 1 | 8.6 | 20 | 8.6 |
-| model | 3 | 2.3 to 2.5 | 10 | 7.2 |
-| comparator | 3 | 1.4 to 1.5 | 30 | 4.2 |
+| conv | 8 (3 corners, 5 samples at tt) | 10.5 to 12.4 | 40 | 92.5 |
+| dual | 3 | 8.5 to 9.6 | 35 | 26.7 |
+| wakeup | 3 | 6.3 to 8.2 | 25 | 21.8 |
+| ramp | 3 | 6.5 to 7.2 | 25 | 20.6 |
+| offset | 20 samples at tt | 0.3 to 1.0 | 30 | 14.7 |
+| agree | 3 | 4.5 to 5.2 | 20 | 14.5 |
+| power | 1 | 5.4 | 20 | 5.4 |
+| model | 3 | 1.6 to 1.9 | 10 | 5.2 |
+| comparator | 3 | 1.0 to 1.1 | 30 | 3.1 |
 | cmbuf_loop, cmbuf_start | 3 each | under 0.1 | 30 | 0.3 |
-| ctrl, flow | 1 each | under 0.1 | 30 | 0.1 |
-| ratio (cap_array configuration) | 3 | under 0.1 | 30 | 0.2 |
-| faults: model at 3 corners, cmbuf_loop at 3, ctrl twice | 8 | under 0.1 to 2.5 | | 7.5 |
-| all | 66 | | | 305.5 |
+| ctrl, flow | 1 each | under 0.2 | 30 | 0.1 |
+| ratio (cap_array configuration) | 3 | under 0.1 | 30 | 0.1 |
+| faults: model at 3 corners, cmbuf_loop at 3, ctrl twice | 8 | under 0.1 to 1.8 | | 5.5 |
+| all | 66 | | | 210.4 |
 
 A run is one corner or one mismatch sample. Every run finishes at least
 twice inside its time-out. The ctrl and flow benches take seconds, because
